@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification, the plan and the locked limits. Each finding below is a case
+that breaks the plan, with its fix and the test or run that covers it. Later
+findings from the first transistor runs and from a second reading of the plan
+are kept in the same table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Feedback inverters at 0.3 to 0.6 of the main ones leave the forced
+       latched state (p0 and p180 high) stable, so the ring never starts.
+     - blocks lock-ready and start-up
+     - Feedback ratio 0.8, chosen from latched-start transients. The
+       start-up kick (DR9) breaks the symmetry that remains.
+     - startup bench, latched and cold cases, every corner; planted fault
+       ``adjacent_feedback``
+   * - DR2
+     - A Gray count sampled through a two-flop synchroniser needs 7
+       reference periods a bit, so done rises after vctrl has left 0.7 V.
+     - blocks lock-ready
+     - The window enable is synchronised into the fdiv domain and the count
+       is read one reference period after the window, as a documented
+       quasi-static crossing. Done rises about 250 ns into the run, before
+       vctrl leaves 0.7 V at 300 ns.
+     - system bench (done_ns, capture_mhz only when done rose before 300 ns)
+   * - DR3
+     - A model fitted to every band group agrees with a netlist whose group
+       is half built, so the half-group fault cannot fail the model row.
+     - blocks the faults check
+     - The model is fitted at bands 0 and 15 only and weights the unit step
+       1, 2, 4 and 8.
+     - model bench and planted fault B, both still open in signoff/pending
+   * - DR4
+     - A random adjacent-phase sigma of 2 degrees fails the 30-sample row
+       in about a quarter of draws.
+     - likely miss of phase_error_mismatch
+     - Ring devices are sized from the mismatch run of the first cut, not
+       from the Pelgrom estimate alone.
+     - tuned bench, 30 samples at typical
+   * - DR5
+     - Matching-sized devices put 52 to 70 fF on each node, so the ring and
+       buffers exceed 4.0 mA.
+     - blocks supply_current
+     - The node capacitance and the ring current are taken from the first
+       cut's measured figures (see the datasheet).
+     - tuned bench (supply_ma)
+   * - DR6
+     - A band ratio of 2.7 with a 10% off residual falls to 2.3, and capture
+       fails at one end of the corners.
+     - likely miss of lock-ready and range
+     - The band ratio is set from the measured spread at a fixed band and
+       0.7 V. The V-to-I takes a third of its current from the fixed branch,
+       so that spread is -25% to +22%, and a ratio near 1.9 covers it.
+     - bands bench, range rows
+   * - DR7
+     - A tuning gain of 1.5 GHz/V cannot meet tuning ratios of 1.25.
+     - likely miss of lock-ready at slow
+     - The tuning ratios stand as the binding budget.
+     - bands bench (kvco rows), system bench
+   * - DR8
+     - Long settling and repeated 15 ns trims put the whole check at 260
+       to 500 CPU minutes.
+     - likely miss of the 30 minute CI aim
+     - Trim transients of 5 ns, vctrl by secant, short frequency windows.
+     - CI time printed by .ci/run
+   * - DR9
+     - The ring is symmetric under the exchange of p0 with p180 and p90
+       with p270, and both the forced latch and the cold start are
+       symmetric states. A deterministic transient then stays on the
+       symmetric manifold and never reaches the quadrature mode, which
+       needs a difference between opposite nodes. In the first runs the
+       ring sat latched or at mid-rail for 4 to 10 ns and left only on
+       rounding error.
+     - blocks start-up
+     - A start-up kick holds p0 low while en is low or vring is below about
+       0.45 V, and releases it as the rail comes up. The other nodes carry an
+       off copy of the kick device so their loads stay equal.
+     - startup bench, both cases
+   * - R2.1
+     - Releasing rst_n before en ends the search on band 0 with done high,
+       because fdiv is stopped and every count is zero.
+     - blocks lock-ready in use
+     - band_search takes en, and en low holds it in reset through the same
+       synchroniser as rst_n.
+     - benches/cosim/search_demo.sp runs both orders; a row in the logic
+       bench is still open in signoff/pending
+   * - R2.2
+     - The start-up bench could run on the band that gives 2.0 GHz, while
+       power-up always starts on band 8 at the slow corner.
+     - likely miss of startup
+     - The startup bench runs band 1000 at vctrl 0.7 V, from cold and from
+       the latch.
+     - startup bench
+   * - R2.3
+     - Four slices rotated about the centre give adjacent phases
+       perpendicular gates, whose systematic difference no model or
+       extraction shows.
+     - likely miss of phase_error in silicon
+     - The core layout will mirror its slices about the x and y axes so that
+       every gate is parallel.
+     - core layout, still open in signoff/pending

@@ -1,0 +1,119 @@
+`timescale 1ns/1ps
+
+module band_search #(
+  parameter int THRESHOLD = 40,
+  parameter int WINDOW_PERIODS = 4
+) (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       fdiv,
+  output logic [3:0] band,
+  output logic       done
+);
+
+  logic       reset_request_n;
+  logic       reset_meta;
+  logic       reset_n;
+  logic       fdiv_n;
+  logic       started;
+  logic       window;
+  logic [2:0] period;
+  logic [3:0] trial;
+  logic [5:0] rise_count;
+  logic [5:0] fall_count;
+  logic [6:0] edge_count;
+  logic       fast;
+
+  // reset synchroniser, en low holds the search in reset
+  assign reset_request_n = rst_n & en;
+
+  always_ff @(posedge clk_ref or negedge reset_request_n)
+    if (!reset_request_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+
+  // each fdiv edge has its own window synchroniser, so the two windows are
+  // quantised half an fdiv period apart and the sum resolves a single edge
+  assign fdiv_n = ~fdiv;
+
+  band_search_counter rise_counter (
+    .clock   (fdiv),
+    .reset_n (reset_n),
+    .window  (window),
+    .count   (rise_count)
+  );
+
+  band_search_counter fall_counter (
+    .clock   (fdiv_n),
+    .reset_n (reset_n),
+    .window  (window),
+    .count   (fall_count)
+  );
+
+  // timing exception: the counts reach clk_ref without a synchroniser. they stop
+  // two fdiv periods after the window closes and are read one clk_ref period
+  // after it, which holds for fdiv above about 220 MHz (the slowest trial is the
+  // first, band 8 at the slow corner)
+  assign edge_count = rise_count + fall_count;
+  assign fast       = edge_count >= 7'(THRESHOLD);
+
+  // successive approximation
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      started <= 1'b0;
+      window  <= 1'b0;
+      period  <= '0;
+      trial   <= 4'b1000;
+      band    <= 4'b1000;
+      done    <= 1'b0;
+    end else if (!started) begin
+      started <= 1'b1;
+      window  <= 1'b1;
+    end else if (!done) begin
+      if (period == 3'(WINDOW_PERIODS)) begin
+        period <= '0;
+        trial  <= trial >> 1;
+        band   <= (fast ? band : band & ~trial) | (trial >> 1);
+        window <= !trial[0];
+        done   <= trial[0];
+      end else begin
+        period <= period + 3'd1;
+        window <= period != 3'(WINDOW_PERIODS - 1);
+      end
+    end
+
+endmodule
+
+module band_search_counter (
+  input  logic       clock,
+  input  logic       reset_n,
+  input  logic       window,
+  output logic [5:0] count
+);
+
+  logic window_meta;
+  logic window_sync;
+  logic window_last;
+
+  // reset release is asynchronous to fdiv and harmless, because window is low
+  // then and every flop here already sees its reset value at its input
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      window_meta <= 1'b0;
+      window_sync <= 1'b0;
+      window_last <= 1'b0;
+      count       <= '0;
+    end else begin
+      window_meta <= window;
+      window_sync <= window_meta;
+      window_last <= window_sync;
+      if (window_sync)
+        count <= (window_last ? count : 6'd0) + 6'd1;
+    end
+
+endmodule

@@ -1,0 +1,51 @@
+.subckt sq_vtoi vring kick vctrl ibias en vdd vss
+
+* enable
+xienp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xienn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* bias input, 20 uA
+xnb ibias ibias vss vss sg13_lv_nmos w=2u l=1u
+
+* fixed branch, 2 x ibias
+xnf pin ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* tuning branch
+* 6u/0.5u on 2u of rppd (about 1.1 kohm) gives 0.08 mA at 0.5 V and 0.19 mA at 0.9 V,
+* so the fixed branch stays under a third of the sum at 0.7 V
+xnt pin vctrl sdeg vss sg13_lv_nmos w=6u l=0.5u
+xrd sdeg vss vss rppd w=0.5u l=2u
+
+* cascode bias from a copy of ibias, three times over
+* 3u/0.7u at 60 uA sits one saturation voltage below the mirror's gate
+xncb vcas ibias vss vss sg13_lv_nmos w=6u l=1u ng=3
+xpcb vcas vcas vdd vdd sg13_lv_pmos w=3u l=0.7u ng=2
+
+* vcas reservoir
+* the output cascode's source jumps about 0.35 V when en rises and drags vcas
+* through its gate; 1.7 pF of gate to vdd holds vcas within 30 mV, so the rail
+* settles in 2 ns instead of 8
+xcas vdd vcas vdd vdd sg13_lv_pmos w=20u l=10u ng=4
+
+* wide-swing cascoded mirror, 1 to 10
+* 0.2u length keeps the gate charge small enough for a 0.5 ns start
+xpm1 x1 pin vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4
+xpc1 pin vcas x1 vdd sg13_lv_pmos w=20u l=0.2u ng=4
+xpm2 x2 pin vdd vdd sg13_lv_pmos w=200u l=0.2u ng=40
+xpc2 vring vcas x2 vdd sg13_lv_pmos w=200u l=0.2u ng=40
+
+* disable: mirror gate to vdd, rail to vss
+xpoff pin en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnoff vring enb vss vss sg13_lv_nmos w=4u l=0.13u
+
+* kick = not (en and vring up)
+* the weak long p on vring puts the release near 0.45 V, under the rail at every corner
+xkp1 kick en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xkp2 kick vring vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xkn1 kick en kx vss sg13_lv_nmos w=1u l=0.13u
+xkn2 kx vring vss vss sg13_lv_nmos w=2u l=0.13u
+
+* estimated wire loads
+cwp pin vss 5f
+cwk kick vss 3f
+.ends
