@@ -4,13 +4,12 @@ Susquad sq_outbuf self-bias loop gain
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .option reltol=1e-4 method=gear
-.temp 27
 .param vdd=1.2
 .include ../spice/sq_outbuf.spice
 .include ../spice/sq_preload.spice
 
 * sizes of the loop copy, identical to spice/sq_outbuf.spice
-.param cc_side=5.5u rb_len=45u wn1=2u wp1=4u wn2=2.5u wp2=5u
+.param cc_side=6.8u rb_len=45u wn1=4u wp1=8u wn2=5u wp2=10u
 
 vdd vdd 0 {vdd}
 
@@ -28,10 +27,10 @@ rring_copy ring_src_copy ring_copy 2k
 cring_copy ring_copy 0 60f
 xcc_copy bias_copy ring_copy cap_cmim w={cc_side} l={cc_side}
 xrb_copy rb_copy bias_copy 0 rppd w=0.5u l={rb_len}
-xmn1_copy mid_copy bias_copy 0 0 sg13_lv_nmos w={wn1} l=0.13u ng=2
-xmp1_copy mid_copy bias_copy vdd vdd sg13_lv_pmos w={wp1} l=0.13u ng=4
-xmn2_copy out_copy mid_copy 0 0 sg13_lv_nmos w={wn2} l=0.13u ng=2
-xmp2_copy out_copy mid_copy vdd vdd sg13_lv_pmos w={wp2} l=0.13u ng=4
+xmn1_copy mid_copy bias_copy 0 0 sg13_lv_nmos w={wn1} l=0.13u ng=4
+xmp1_copy mid_copy bias_copy vdd vdd sg13_lv_pmos w={wp1} l=0.13u ng=8
+xmn2_copy out_copy mid_copy 0 0 sg13_lv_nmos w={wn2} l=0.13u ng=4
+xmp2_copy out_copy mid_copy vdd vdd sg13_lv_pmos w={wp2} l=0.13u ng=8
 cwb_copy bias_copy 0 1f
 cwm_copy mid_copy 0 1f
 cwo_copy out_copy 0 2f

@@ -51,6 +51,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran 2p 360n
-wrdata system.txt v(clk0) v(b3) v(b2) v(b1) v(b0) v(done)
+wrdata system.txt v(clk0) v(b3) v(b2) v(b1) v(b0) v(done) v(xip.vring)
 .endc
 .end

@@ -9,7 +9,7 @@ from susquad import bands, waveform
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-names = ["v(clk0)", "v(b3)", "v(b2)", "v(b1)", "v(b0)", "v(done)"]
+names = ["v(clk0)", "v(b3)", "v(b2)", "v(b1)", "v(b0)", "v(done)", "v(xip.vring)"]
 time, columns = waveform.load(folder / "system.txt", names)
 
 # band and done
@@ -28,6 +28,11 @@ levels = {"f07_ghz": (270e-9, 300e-9), "f05_ghz": (312e-9, 330e-9), "f09_ghz": (
 figures = {name: waveform.frequency(time, clock, vdd / 2, start, stop) / 1e9 for name, (start, stop) in levels.items()}
 for name in ("f05_ghz", "f07_ghz", "f09_ghz"):
     print(f"{name} = {figures[name]:.4f}")
+
+# rail at the top of the tuning range, against the mirror's headroom
+top = (time >= levels["f09_ghz"][0]) & (time <= levels["f09_ghz"][1])
+rail = numpy.trapezoid(columns["v(xip.vring)"][top], time[top]) / (time[top][-1] - time[top][0])
+print(f"vring09_v = {rail:.4f}")
 
 # capture only counts when the search ended at 0.7 V
 if done_ns >= 300:
