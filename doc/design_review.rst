@@ -92,8 +92,8 @@ are kept in the same table.
      - blocks lock-ready in use
      - band_search takes en, and en low holds it in reset through the same
        synchroniser as rst_n.
-     - benches/cosim/search_demo.sp runs both orders; a row in the logic
-       bench is still open in signoff/pending
+     - row search_after_late_en of the search_order bench
+       (benches/cosim/search_demo.sp), which runs both orders
    * - R2.2
      - The start-up bench could run on the band that gives 2.0 GHz, while
        power-up always starts on band 8 at the slow corner.

@@ -23,16 +23,18 @@ xpcb vcas vcas vdd vdd sg13_lv_pmos w=3u l=0.7u ng=2
 
 * vcas reservoir
 * the output cascode's source jumps about 0.35 V when en rises and drags vcas
-* through its gate; 1.7 pF of gate to vdd holds vcas within 30 mV, so the rail
+* through its gate; 2.5 pF of gate to vdd holds vcas within 30 mV, so the rail
 * settles in 2 ns instead of 8
-xcas vdd vcas vdd vdd sg13_lv_pmos w=20u l=10u ng=4
+xcas vdd vcas vdd vdd sg13_lv_pmos w=30u l=10u ng=6
 
 * wide-swing cascoded mirror, 1 to 10
-* 0.2u length keeps the gate charge small enough for a 0.5 ns start
-xpm1 x1 pin vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4
-xpc1 pin vcas x1 vdd sg13_lv_pmos w=20u l=0.2u ng=4
-xpm2 x2 pin vdd vdd sg13_lv_pmos w=200u l=0.2u ng=40
-xpc2 vring vcas x2 vdd sg13_lv_pmos w=200u l=0.2u ng=40
+* 0.2u length keeps the gate charge small enough for a 1 ns start; 300u of
+* output width is what holds the slow corner's rail (0.95 V at 1.08 V) near
+* saturation, and 2.3 GHz at vctrl 0.9 V on band 0 there
+xpm1 x1 pin vdd vdd sg13_lv_pmos w=30u l=0.2u ng=6
+xpc1 pin vcas x1 vdd sg13_lv_pmos w=30u l=0.2u ng=6
+xpm2 x2 pin vdd vdd sg13_lv_pmos w=300u l=0.2u ng=60
+xpc2 vring vcas x2 vdd sg13_lv_pmos w=300u l=0.2u ng=60
 
 * disable: mirror gate to vdd, rail to vss
 xpoff pin en vdd vdd sg13_lv_pmos w=2u l=0.13u
