@@ -18,8 +18,8 @@ ib vdd ibias 20u
 ven en_src 0 pwl(0 0 100p {vdd})
 ren en_src en 50
 
-* vctrl 0.5 V, 0.7 V from 8 ns, 0.9 V from 13 ns
-vctrl vctrl_src 0 pwl(0 0.5 8n 0.5 8.1n 0.7 13n 0.7 13.1n 0.9)
+* vctrl 0.5 V, 0.7 V from 12 ns, 0.9 V from 17 ns
+vctrl vctrl_src 0 pwl(0 0.5 12n 0.5 12.1n 0.7 17n 0.7 17.1n 0.9)
 rctrl vctrl_src vctrl 50
 
 * band from dc through the kit buffer
@@ -46,7 +46,7 @@ let index = 0
 while index < 16
   alterparam band = $&index
   reset
-  tran 2p 18n
+  tran 2p 22n
   wrdata bands_{$&index}.txt v(clk0)
   let index = index + 1
 end

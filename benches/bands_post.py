@@ -9,7 +9,7 @@ folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 # measurement windows of each vctrl level
-windows = {0.5: (4e-9, 8e-9), 0.7: (10e-9, 13e-9), 0.9: (15e-9, 18e-9)}
+windows = {0.5: (6e-9, 12e-9), 0.7: (14e-9, 17e-9), 0.9: (19e-9, 22e-9)}
 
 table = []
 for band in range(16):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from susquad import waveform
 
 CORNERS = {"typ": 1.2, "slow": 1.08, "fast": 1.32}
-WINDOWS = {0.5: (4e-9, 8e-9), 0.7: (10e-9, 13e-9), 0.9: (15e-9, 18e-9)}
+WINDOWS = {0.5: (6e-9, 12e-9), 0.7: (14e-9, 17e-9), 0.9: (19e-9, 22e-9)}
 
 
 def band_table(folder, vdd):
