@@ -12,7 +12,7 @@ from susquad import clocks, waveform
 
 TARGET_GHZ = 2.0
 TOLERANCE = 0.005
-TRIAL_NS = 5.0
+TRIAL_NS = 7.0
 MEASURE_NS = 14.0
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -77,8 +77,9 @@ def simulate(name, band, vctrl, stop_ns):
 
 
 def frequency_ghz(name, band, vctrl):
+    # the rail settles within 0.5% about 5 ns after en at typical, so only the last 2.5 ns count
     time, columns = simulate(name, band, vctrl, TRIAL_NS)
-    return waveform.frequency(time, columns["v(clk0)"], vdd / 2, 2.8e-9, TRIAL_NS * 1e-9) / 1e9
+    return waveform.frequency(time, columns["v(clk0)"], vdd / 2, TRIAL_NS * 1e-9 - 2.5e-9, TRIAL_NS * 1e-9) / 1e9
 
 
 # band by successive approximation at 0.7 V, 0 fastest

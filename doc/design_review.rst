@@ -71,7 +71,8 @@ are kept in the same table.
      - Long settling and repeated 15 ns trims put the whole check at 260
        to 500 CPU minutes.
      - likely miss of the 30 minute CI aim
-     - Trim transients of 5 ns, vctrl by secant, short frequency windows.
+     - Trim transients of 7 ns (the rail needs about 5 ns to settle within
+       0.5%), vctrl by secant, short frequency windows.
      - CI time printed by .ci/run
    * - DR9
      - The ring is symmetric under the exchange of p0 with p180 and p90
