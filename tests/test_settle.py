@@ -54,6 +54,15 @@ def test_a_late_dip_restarts_the_count(time):
     assert output_settle_time(time, values, T0, synth.VDD) == pytest.approx(FIRST + 11 * PERIOD, abs=TOLERANCE)
 
 
+def test_held_output_is_not_settled(time):
+    # full swing from FIRST, but held high until the edge at FIRST + 3 periods, so
+    # the next rising crossing, and the first running cycle, is at FIRST + 4 periods
+    values = synth.startup(time, FIRST, ramp(0))
+    held = (time > FIRST + 0.6 * PERIOD) & (time < FIRST + 3 * PERIOD)
+    values = np.where(held, synth.VDD, values)
+    assert output_settle_time(time, values, T0, synth.VDD) == pytest.approx(FIRST + 4 * PERIOD, abs=TOLERANCE)
+
+
 def test_threshold_is_ninety_percent(time):
     amplitudes = [0.88] * 5 + [0.92] * (CYCLES - 5)
     values = synth.startup(time, FIRST, amplitudes)

@@ -9,6 +9,7 @@ from susquad.waveform import crossings
 SWING_FRACTION = 0.9
 MIN_GOOD_CYCLES = 4
 DEAD_TAIL_PERIODS = 2.0
+PERIOD_LIMIT = 1.5
 
 
 def output_settle_time(time, values, t0, vdd, name="output"):
@@ -34,6 +35,11 @@ def output_settle_time(time, values, t0, vdd, name="output"):
         segment = values[first[cycle]:first[cycle + 1]]
         swing = float(segment.max() - segment.min()) if len(segment) else 0.0
         good[cycle] = swing >= SWING_FRACTION * vdd
+
+    # an output held at a rail while the ring starts makes one long full-swing cycle
+    periods = np.diff(edges)
+    running = float(np.median(periods[-MIN_GOOD_CYCLES:]))
+    good &= periods <= PERIOD_LIMIT * running
 
     if not good[-1]:
         raise SettleError(f"{name} never settles, its last cycle swings less than {SWING_FRACTION:.0%} of vdd")
