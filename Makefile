@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/susquad.toml
 
-.PHONY: all setup rtl test system signoff tables clean
+.PHONY: all setup rtl test system signoff crossings tables clean
 
 all: rtl
 
@@ -21,6 +21,12 @@ system: setup rtl
 
 signoff: setup rtl
 	signoff run $(CONFIG)
+
+crossings: setup rtl
+	for corner in slow_hot fast_low slow_bcs fast_wcs; do \
+	  signoff sim benches/crossings.toml startup --corner $$corner && \
+	  signoff sim benches/crossings.toml system --corner $$corner || exit 1; \
+	done
 
 tables:
 	$(PYTHON) sizing/devtables.py
