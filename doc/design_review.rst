@@ -60,7 +60,7 @@ are kept in the same table.
      - likely miss of lock-ready and range
      - The band ratio is set from the measured spread at a fixed band and
        0.7 V. The V-to-I takes a third of its current from the fixed branch,
-       so that spread is -25% to +22%, and a ratio near 1.9 covers it.
+       so that spread is -27% to +25%, and a ratio near 1.9 covers it.
      - bands bench, range rows
    * - DR7
      - A tuning gain of 1.5 GHz/V cannot meet tuning ratios of 1.25.

@@ -24,24 +24,25 @@ Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv de
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no layout yet), from one whole `signoff run signoff/susquad.toml` at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. [doc/datasheet.md](doc/datasheet.md) has the curves and the design figures behind them.
+Every figure below is from the schematic (junction areas and estimated wire loads, no layout yet), from one whole `signoff run signoff/susquad.toml` (a run of .ci/run in a clean clone) at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. [doc/datasheet.md](doc/datasheet.md) has the curves and the design figures behind them.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Capture after the search, min(2000 - f(0.5 V), f(0.9 V) - 2000) | at least 0 MHz | 442 | 403 | 468 |
-| Band chosen by the search | | 6 | 0 | 12 |
-| Start-up to 90% swing, worse of cold and latched | at most 5 ns | 1.67 | 1.75 | 1.16 |
-| Adjacent-phase error at 2.000 GHz | at most 3 deg | 0.02 | 0.01 | 0.01 |
-| Adjacent-phase error, worst of 30 mismatch samples | at most 6 deg | 5.88 | | |
-| Buffered duty cycle, worst phase | 47 to 53% | 50.34 | 50.52 | 50.40 |
-| Lowest frequency of the bands (vctrl 0.5 V) | at most 1.8 GHz | 0.97 | 0.69 | 1.33 |
-| Highest frequency of the bands (vctrl 0.9 V) | at least 2.2 GHz | 3.38 | 2.41 | 4.10 |
-| Band overlap, share of the band step | at least 30% | 755 | 551 | 827 |
-| Supply current at 2.000 GHz | at most 4.0 mA | 2.58 | | |
-| Self-bias loop phase margin of the buffer | at least 45 deg | 84.1 | 68.4 | 82.4 |
-| Tuning gain at 0.7 V (stretch) | spread under 2:1 | 2.64 GHz/V | 2.21 GHz/V | 2.50 GHz/V |
+| Capture after the search, min(2000 - f(0.5 V), f(0.9 V) - 2000) | at least 0 MHz | 548 | 411 | 509 |
+| Band chosen by the search | | 5 | 0 | 11 |
+| Start-up to 90% swing, worse of cold and latched | at most 5 ns | 2.45 | 3.28 | 1.90 |
+| Adjacent-phase error at 2.000 GHz | at most 3 deg | 0.03 | 0.07 | 0.01 |
+| Adjacent-phase error, worst of 30 mismatch samples | at most 6 deg | 4.32 | | |
+| Buffered duty cycle, worst phase | 47 to 53% | 50.20 | 50.35 | 50.24 |
+| Lowest frequency of the bands (vctrl 0.5 V) | at most 1.8 GHz | 0.95 | 0.67 | 1.30 |
+| Highest frequency of the bands (vctrl 0.9 V) | at least 2.2 GHz | 3.33 | 2.42 | 3.95 |
+| Band overlap, share of the band step | at least 30% | 852 | 652 | 915 |
+| Supply current at 2.000 GHz | at most 4.0 mA | 2.77 | | |
+| Self-bias loop phase margin of the buffer | at least 45 deg | 78.6 | 70.7 | 78.2 |
+| Search after rst_n released 300 ns before en (own row, behavioural ring) | band 5 | 5 | | |
+| Tuning gain at 0.7 V (stretch, spread under 2:1) | | 2.75 GHz/V | 2.39 GHz/V | 2.58 GHz/V |
 
-The model agreement, the logic bench and reset test, the flow's slack and routing, and the phase-noise estimate are not built yet. They stand in [signoff/pending](signoff/pending) with the drawn core and three of the four planted faults, so the sign-off verdict is SIGNOFF OPEN and not SIGNOFF PASS. The worst mismatch sample is within 0.12 degrees of its limit, which is the thinnest margin of the design (see doc/datasheet.md).
+The model agreement, the logic bench and reset test, the flow's slack and routing, and the phase-noise estimate are not built yet. They stand in [signoff/pending](signoff/pending) with the drawn core and three of the four planted faults, so the sign-off verdict is SIGNOFF OPEN and not SIGNOFF PASS. The thinnest margin is at the slow corner, where band 0 runs only 3% above 2.0 GHz at vctrl 0.7 V (see doc/datasheet.md).
 
 ## Running
 
@@ -52,7 +53,7 @@ make system    # the whole circuit with the band search at the typical corner
 make test      # the measurement package's tests
 ```
 
-Both install their Python packages first. `make signoff` runs every bench at every corner, with the mismatch samples and the planted fault, in about 13 minutes on 8 cores. `.ci/run` builds everything from source, runs the tests and the whole sign-off, and prints the open items.
+Both install their Python packages first. `make signoff` runs every bench at every corner, with the mismatch samples and the planted fault, in about 13 minutes on 8 cores, and `make crossings` runs the start-up and system benches at the four corner crossings. `.ci/run` builds everything from source, runs the tests and the whole sign-off, and prints the open items.
 
 ## Layout of the project
 

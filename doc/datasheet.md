@@ -2,7 +2,7 @@
 
 Susquad generates four clock phases at 2.0 GHz on IHP SG13G2 sg13_lv devices. The ring core runs from its own rail, vring, which the V-to-I feeds with a current set by vctrl. The band bank on each ring node trades frequency for capacitance in 16 binary steps, and the band search picks the slowest band that still runs at or above 2.0 GHz with vctrl at 0.7 V. A later PLL then steers vctrl over 0.5 to 0.9 V on that band.
 
-All figures are from the schematic, with the kit's junction areas and estimated wire loads, and name the run that made them. "The sign-off run" is one whole `signoff run signoff/susquad.toml`. "Block decks" are the decks in benches/blocks, run by benches/blocks/run_corners.py.
+All figures are from the schematic, with the kit's junction areas and estimated wire loads, and name the run that made them. "The sign-off run" is one whole `signoff run signoff/susquad.toml`, made by .ci/run in a clean clone. "Block decks" are the decks in benches/blocks, run by benches/blocks/run_corners.py.
 
 ## Ports
 
@@ -20,7 +20,7 @@ band_search (rtl/band_search.sv) has the ports clk_ref, rst_n, en, fdiv, band[3:
 
 ## Operation
 
-When en rises, the mirror gate leaves vdd and vring charges within about 1 ns. A start-up kick holds p0 low until vring passes about 0.45 V, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. The buffers' self-bias settles within the same time, and all four outputs reach 90% of their swing within 1.8 ns at every corner.
+When en rises, the mirror gate leaves vdd and vring comes up within about 1.5 ns, then settles to within 0.5% of its final frequency about 5 ns after en. A start-up kick holds p0 low until vring passes about 0.45 V, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. The buffers' self-bias settles within the same time, and all four outputs reach 90% of their swing within 3.3 ns at every corner (2.45 ns at typical).
 
 The search starts on band 1000. Each bit opens a window of four reference periods, counts both edges of fdiv in it (40 edges at 2.0 GHz, a step of 2.5%), and keeps the trial bit if the count is 40 or more. The four bits take 20 reference periods after two periods of reset synchronisation and one to open the first window, so done rises 225 ns after reset is released.
 
@@ -36,7 +36,7 @@ The rows of the specification are in the table of README.md, from the sign-off r
 
 ![band curves](img/bands.png)
 
-Band curves at the three corners (bands bench, sign-off run, schematic). Each line is one band, measured at clk0 over 4 ns at vctrl 0.5 V and 3 ns at 0.7 and 0.9 V. The dashed line is 2.0 GHz.
+Band curves at the three corners (bands bench, sign-off run, schematic). Each line is one band, measured at clk0 over 6 ns at vctrl 0.5 V and 3 ns at 0.7 and 0.9 V. The dashed line is 2.0 GHz.
 
 ![start-up](img/startup.png)
 
@@ -48,21 +48,35 @@ These are the figures that the plan left as assumptions, measured on the first c
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at band 8 and 0.7 V | 1.842 GHz | 1.318 GHz (-28%) | 2.323 GHz (+26%) | bands bench, sign-off run |
-| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.98 | 2.13 | 1.84 | bands bench, sign-off run |
-| Band chosen by the search | 6 | 0 | 12 | system bench, sign-off run |
-| f(0.7 V) / f(0.5 V) on the chosen band | 1.46 | 1.44 | 1.37 | system bench, sign-off run |
-| f(0.9 V) / f(0.7 V) on the chosen band | 1.21 | 1.14 | 1.23 | system bench, sign-off run |
-| Highest frequency during the search | 2.23 GHz (band 4) | 2.11 GHz (band 0) | 2.32 GHz (band 8) | bands bench at 0.7 V, sign-off run |
-| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 2.64 GHz/V | 2.21 GHz/V | 2.50 GHz/V | bands bench, sign-off run |
+| Frequency at band 8 and 0.7 V | 1.795 GHz | 1.317 GHz (-27%) | 2.242 GHz (+25%) | bands bench |
+| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.93 | 2.07 | 1.79 | bands bench |
+| Band chosen by the search | 5 | 0 | 11 | system bench |
+| f(0.7 V) / f(0.5 V) on the chosen band | 1.47 | 1.49 | 1.37 | system bench |
+| f(0.9 V) / f(0.7 V) on the chosen band | 1.24 | 1.17 | 1.24 | system bench |
+| Highest frequency during the search | 2.15 GHz (band 4) | 2.07 GHz (band 0) | 2.24 GHz (band 8) | bands bench at 0.7 V |
+| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 2.75 GHz/V | 2.39 GHz/V | 2.58 GHz/V | bands bench |
+| vring at vctrl 0.9 V on the chosen band | 0.976 V | 0.955 V | 0.944 V | system bench |
 
-The fixed node capacitance follows from the band ratio. A unit capacitor of 9.0 fF (2.4 by 2.4 um of cap_cmim) and a typical ratio of 1.98 give about 135 fF on each node with every switch off, of which the ring's own devices carry about 95 fF, the buffer's coupling path about 10 fF, the bank's off residual about 15 fF and the wire estimate 4 fF. The ring devices are about twice the size that the plan assumed, because the rail current at 2.0 GHz must flow at a rail under 1 V.
+Every figure in the table comes from the sign-off run. The fixed node capacitance follows from the band ratio. A unit capacitor of 9.0 fF (2.4 by 2.4 um of cap_cmim) and a typical ratio of 1.93 give about 145 fF on each node with every switch off. Of that, the buffer's coupling path carries about 19 fF (outbuf_cin block deck) and the wire estimate 4 fF, and the rest is the ring's own devices and the bank's off residual. The ring devices are about twice the size that the plan assumed, because the rail current at 2.0 GHz must flow at a rail under 1 V.
 
-The search is budgeted against the slow corner. There, band 0 runs at only 2.11 GHz at 0.7 V, so the range left above 2.0 GHz is 5.5%, and the rail sits at 0.94 V at vctrl 0.9 V, which leaves the cascoded mirror 0.14 V of headroom against the 0.25 V that it needs to stay saturated. The upper tuning ratio at slow is therefore compressed to 1.14 (see doc/notes/slow-headroom.md).
+The search is budgeted against the slow corner. There, band 0 runs at only 2.07 GHz at 0.7 V, so the range left above 2.0 GHz is 3%, and the rail sits at 0.955 V at vctrl 0.9 V, which leaves the cascoded mirror 0.13 V of headroom against the 0.25 V that it needs to stay saturated. The upper tuning ratio at slow is therefore compressed to 1.17 (see doc/notes/slow-headroom.md). The prescaler, driven through a buffer, divides correctly at 3.0 GHz at slow and at 6.5 GHz at fast (prescaler_div block deck with fhigh set), well above the highest search frequency of each corner.
+
+## Crossings
+
+The corners were also crossed once, outside CI, with `make crossings` (benches/crossings.toml, schematic). Every row of the two benches run there is met.
+
+| Crossing | Start-up | Band chosen | f(0.5 V) | f(0.7 V) | f(0.9 V) | Capture |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 105 C, passives wcs | 2.93 ns | 0 | 1.549 GHz | 2.091 GHz | 2.379 GHz | 379 MHz |
+| ff, 1.08 V, 105 C, passives bcs | 1.84 ns | 9 | 1.519 GHz | 2.020 GHz | 2.332 GHz | 332 MHz |
+| ss, 1.08 V, 0 C, passives bcs | 2.91 ns | 1 | 1.349 GHz | 2.033 GHz | 2.351 GHz | 351 MHz |
+| ff, 1.32 V, 105 C, passives wcs | 2.09 ns | 8 | 1.478 GHz | 1.994 GHz | 2.467 GHz | 467 MHz |
+
+At ff with wcs passives the search kept band 8 at 1.994 GHz, within one count step (2.5%) below the target, which the counting resolution allows.
 
 ## Supply current
 
-At 2.000 GHz and typical the IP draws 2.58 mA from vdd (tuned bench, sign-off run). The block decks attribute 0.64 mA to the four buffers and 0.11 mA to the prescaler and its three dummy loads at 2.0 GHz, which leaves about 1.8 mA for the ring and the V-to-I.
+At 2.000 GHz and typical the IP draws 2.77 mA from vdd (tuned bench, sign-off run). The block decks attribute 0.85 mA to the four buffers (outbuf_tran) and 0.11 mA to the prescaler and its three dummy loads (prescaler_div, preload_match) at 2.0 GHz, which leaves about 1.8 mA for the ring and the V-to-I.
 
 ## Matching
 

@@ -7,4 +7,4 @@ In the first trim runs the ring period was still falling 5 ns after en, from 970
 While en is low, the mirror gate is at vdd and the output cascode's source (x2) falls to about one threshold above vcas. When en rises, x2 jumps about 0.35 V and couples through the cascode's gate capacitance (about 200 fF for the 200 um device) into vcas. The cascode bias branch carried 20 uA, so vcas took about 8 ns to return, and the rail current followed it.
 
 ## Fix
-The cascode bias runs at three times ibias, and a 20 um by 10 um PMOS gate (about 1.7 pF) from vcas to vdd holds vcas within about 30 mV of its value through the step. The rail now settles within 2 ns of en at typical (core and V-to-I transient in the sizing runs).
+The cascode bias runs at three times ibias, and a PMOS gate from vcas to vdd (now 30 um by 10 um, about 2.5 pF, since the mirror was widened) holds vcas within about 30 mV of its value through the step. The rail is up about 1.5 ns after en, and the frequency is within 0.5% of its final value about 5 ns after en at typical (measured transient of the tuned bench, sign-off run).
