@@ -1,7 +1,7 @@
 .subckt sq_core p0 p90 p180 p270 vring kick b0 b1 b2 b3 vss
 
 * main loop, X1 (p0) X4 (p90) X3 (p180) X2 (p270)
-* n 9u/0.13u puts 2.0 GHz mid-band at 0.7 V on about 1.8 mA of rail current
+* n 9u/0.13u puts 2.0 GHz mid-band at 0.7 V on about 1.7 mA of rail current
 * p at twice n: 93 ps rise, 95 ps fall on the loaded node at 0.9 V, where the
 * 25 fF balance of 1.7 (sizing/tables/inv_balance.csv) gave 95 and 90 ps
 xmp0 p0 p90 vring vring sg13_lv_pmos w=18u l=0.13u ng=12

@@ -11,8 +11,8 @@ xnb ibias ibias vss vss sg13_lv_nmos w=2u l=1u
 xnf pin ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * tuning branch
-* 6u/0.5u on 2u of rppd (about 1.1 kohm) gives 0.08 mA at 0.5 V and 0.19 mA at 0.9 V,
-* so the fixed branch stays under a third of the sum at 0.7 V
+* 6u/0.5u on 2u of rppd (about 1.1 kohm) carries the rest of the input current,
+* so the fixed branch is about a quarter of the sum at 0.7 V
 xnt pin vctrl sdeg vss sg13_lv_nmos w=6u l=0.5u
 xrd sdeg vss vss rppd w=0.5u l=2u
 
@@ -24,11 +24,11 @@ xpcb vcas vcas vdd vdd sg13_lv_pmos w=3u l=0.7u ng=2
 * vcas reservoir
 * the output cascode's source jumps about 0.35 V when en rises and drags vcas
 * through its gate; 2.5 pF of gate to vdd holds vcas within 30 mV, so the rail
-* settles in 2 ns instead of 8
+* comes up in about 1.5 ns instead of 8
 xcas vdd vcas vdd vdd sg13_lv_pmos w=30u l=10u ng=6
 
 * wide-swing cascoded mirror, 1 to 10
-* 0.2u length keeps the gate charge small enough for a 1 ns start; 300u of
+* 0.2u length keeps the gate charge small enough for a 1.5 ns start; 300u of
 * output width is what holds the slow corner's rail (0.95 V at 1.08 V) near
 * saturation, and 2.3 GHz at vctrl 0.9 V on band 0 there
 xpm1 x1 pin vdd vdd sg13_lv_pmos w=30u l=0.2u ng=6
