@@ -10,26 +10,17 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from susquad import waveform
+from susquad import bands, waveform
 
 CORNERS = {"typ": 1.2, "slow": 1.08, "fast": 1.32}
-WINDOWS = {0.5: (6e-9, 12e-9), 0.7: (14e-9, 17e-9), 0.9: (19e-9, 22e-9)}
-
-
-def band_table(folder, vdd):
-    table = []
-    for band in range(16):
-        time, columns = waveform.load(folder / f"bands_{band}.txt", ["v(clk0)"])
-        table.append([waveform.frequency(time, columns["v(clk0)"], vdd / 2, *WINDOWS[vctrl]) / 1e9 for vctrl in WINDOWS])
-    return table
 
 
 def plot_bands(runs, output):
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.6), sharey=True)
     for axis, (corner, vdd) in zip(axes, CORNERS.items()):
-        table = band_table(runs / "bands" / corner, vdd)
+        table = bands.read_band_table(runs / "bands" / corner, vdd)
         for band, row in enumerate(table):
-            axis.plot(list(WINDOWS), row, color=plt.cm.viridis(band / 15), marker=".")
+            axis.plot(bands.VCTRL_LEVELS, [row[vctrl] for vctrl in bands.VCTRL_LEVELS], color=plt.cm.viridis(band / 15), marker=".")
         axis.axhline(2.0, color="black", linewidth=0.8, linestyle="--")
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")

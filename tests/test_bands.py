@@ -1,7 +1,20 @@
+import numpy as np
 import pytest
 
-from susquad.bands import band_rows, capture_mhz, highest_ghz, kvco_mhz_v, lowest_ghz, nearest_band, overlap_pct
-from susquad.errors import BandTableError, MeasurementError
+import synth
+
+from susquad.bands import (
+    BENCH_WINDOWS,
+    band_rows,
+    capture_mhz,
+    highest_ghz,
+    kvco_mhz_v,
+    lowest_ghz,
+    nearest_band,
+    overlap_pct,
+    read_band_table,
+)
+from susquad.errors import BandTableError, MeasurementError, WaveformError
 
 STEP = 0.05
 HALF_RANGE = 0.06
@@ -121,3 +134,30 @@ def test_bad_frequency_in_table_fails(bad):
 def test_single_band_fails():
     with pytest.raises(BandTableError, match="two bands"):
         overlap_pct([(1.9, 2.0, 2.1)])
+
+
+def write_band_files(folder, periods, count=3):
+    """bands_N.txt whose clock runs at each level's period inside that level's window."""
+    time = synth.sample_times(22e-9, seed=7)
+    for band in range(count):
+        values = np.zeros_like(time)
+        for vctrl, (start, stop) in BENCH_WINDOWS.items():
+            inside = (time >= start - 1e-9) & (time <= stop)
+            values[inside] = synth.clock(time[inside], start - 1e-9, periods[band][vctrl])
+        synth.write_table(folder / f"bands_{band}.txt", time, {"v(clk0)": values})
+
+
+def test_band_table_reads_each_level(tmp_path):
+    periods = [{0.5: 800e-12, 0.7: 500e-12, 0.9: 400e-12}, {0.5: 1000e-12, 0.7: 625e-12, 0.9: 500e-12}, {0.5: 1250e-12, 0.7: 800e-12, 0.9: 625e-12}]
+    write_band_files(tmp_path, periods)
+    table = read_band_table(tmp_path, synth.VDD, count=3)
+    for row, expected in zip(table, periods):
+        for vctrl, period in expected.items():
+            assert row[vctrl] == pytest.approx(1e-9 / period, rel=1e-3)
+
+
+def test_band_table_missing_file_fails(tmp_path):
+    periods = [{0.5: 800e-12, 0.7: 500e-12, 0.9: 400e-12}] * 2
+    write_band_files(tmp_path, periods, count=2)
+    with pytest.raises(WaveformError):
+        read_band_table(tmp_path, synth.VDD, count=3)

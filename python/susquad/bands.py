@@ -1,10 +1,25 @@
 import math
 from collections.abc import Mapping
+from pathlib import Path
 
 from susquad.errors import BandTableError, MeasurementError
+from susquad.waveform import frequency, load
 
 VCTRL_LEVELS = (0.5, 0.7, 0.9)
 VCTRL_SPAN = VCTRL_LEVELS[2] - VCTRL_LEVELS[0]
+
+# measurement windows of each vctrl level, as benches/bands.sp steps vctrl
+BENCH_WINDOWS = {0.5: (6e-9, 12e-9), 0.7: (14e-9, 17e-9), 0.9: (19e-9, 22e-9)}
+BENCH_BANDS = 16
+
+
+def read_band_table(folder, vdd, windows=BENCH_WINDOWS, count=BENCH_BANDS):
+    """{vctrl: GHz} for each band, from the bands_N.txt files of one bands run."""
+    table = []
+    for band in range(count):
+        time, columns = load(Path(folder) / f"bands_{band}.txt", ["v(clk0)"])
+        table.append({vctrl: frequency(time, columns["v(clk0)"], vdd / 2, *window) / 1e9 for vctrl, window in windows.items()})
+    return table
 
 
 def capture_mhz(f05_ghz, f07_ghz, f09_ghz, target_ghz=2.0):
