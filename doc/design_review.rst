@@ -79,9 +79,9 @@ are kept in the same table.
        with p270, and both the forced latch and the cold start are
        symmetric states. A deterministic transient then stays on the
        symmetric manifold and never reaches the quadrature mode, which
-       needs a difference between opposite nodes. In the first runs the
-       ring sat latched or at mid-rail for 4 to 10 ns and left only on
-       rounding error.
+       needs a difference between opposite nodes. In exploratory transients of
+       the core alone the ring sat latched or at mid-rail for 4 to 10 ns
+       and left only on rounding error.
      - blocks start-up
      - A start-up kick holds p0 low while en is low or vring is below about
        0.45 V, and releases it as the rail comes up. The other nodes carry an

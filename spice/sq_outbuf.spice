@@ -7,7 +7,7 @@ xrb mid bias vss rppd w=0.5u l=45u ; 23 kohm, each further kohm puts 0.09 fF on 
 * self-biased inverter
 * the self-bias centres the input on this stage's average output, not on its
 * trip point, so its threshold mismatch turns into time through the input slope.
-* 4u/8u halves that error against 2u/4u (worst of 30 samples 4.3 against 5.9 degrees)
+* 4u/8u cuts that error against 2u/4u (worst of 30 samples 4.3 against 5.9 degrees)
 xmn1 mid bias vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xmp1 mid bias vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; p/n 2, above the 25 fF balance of 1.8 (sizing/tables/inv_balance.csv) to hold duty at slow
 

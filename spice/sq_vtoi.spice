@@ -30,7 +30,7 @@ xcas vdd vcas vdd vdd sg13_lv_pmos w=30u l=10u ng=6
 * wide-swing cascoded mirror, 1 to 10
 * 0.2u length keeps the gate charge small enough for a 1.5 ns start; 300u of
 * output width is what holds the slow corner's rail (0.95 V at 1.08 V) near
-* saturation, and 2.3 GHz at vctrl 0.9 V on band 0 there
+* saturation, and 2.4 GHz at vctrl 0.9 V on band 0 there
 xpm1 x1 pin vdd vdd sg13_lv_pmos w=30u l=0.2u ng=6
 xpc1 pin vcas x1 vdd sg13_lv_pmos w=30u l=0.2u ng=6
 xpm2 x2 pin vdd vdd sg13_lv_pmos w=300u l=0.2u ng=60
@@ -41,7 +41,7 @@ xpoff pin en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnoff vring enb vss vss sg13_lv_nmos w=4u l=0.13u
 
 * kick = not (en and vring up)
-* the weak long p on vring puts the release near 0.45 V, under the rail at every corner
+* the weak long p on vring puts the release well under the rail at every corner
 xkp1 kick en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xkp2 kick vring vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xkn1 kick en kx vss sg13_lv_nmos w=1u l=0.13u

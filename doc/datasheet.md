@@ -20,7 +20,7 @@ band_search (rtl/band_search.sv) has the ports clk_ref, rst_n, en, fdiv, band[3:
 
 ## Operation
 
-When en rises, the mirror gate leaves vdd and vring comes up within about 1.5 ns, then settles to within 0.5% of its final frequency about 5 ns after en. A start-up kick holds p0 low until vring passes about 0.45 V, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. The buffers' self-bias settles within the same time, and all four outputs reach 90% of their swing within 3.3 ns at every corner (2.45 ns at typical).
+When en rises, the mirror gate leaves vdd and vring comes up. The ring's frequency is within 0.5% of its final value about 5 ns after en at typical (measured transient of the tuned bench, sign-off run). A start-up kick holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. The buffers' self-bias settles within the same time, and all four outputs reach 90% of their swing within 3.3 ns at every corner (2.45 ns at typical).
 
 The search starts on band 1000. Each bit opens a window of four reference periods, counts both edges of fdiv in it (40 edges at 2.0 GHz, a step of 2.5%), and keeps the trial bit if the count is 40 or more. The four bits take 20 reference periods after two periods of reset synchronisation and one to open the first window, so done rises 225 ns after reset is released.
 
