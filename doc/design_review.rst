@@ -83,8 +83,8 @@ are kept in the same table.
        the core alone the ring sat latched or at mid-rail for 4 to 10 ns
        and left only on rounding error.
      - blocks start-up
-     - A start-up kick holds p0 low while en is low or vring is below about
-       0.45 V, and releases it as the rail comes up. The other nodes carry an
+     - A start-up kick holds p0 low while en is low or vring is still low,
+       and releases it as the rail comes up. The other nodes carry an
        off copy of the kick device so their loads stay equal.
      - startup bench, both cases
    * - R2.1

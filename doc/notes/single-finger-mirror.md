@@ -7,4 +7,4 @@ In the first V-to-I cut, an output PMOS of 96 um drawn as one finger carried abo
 Not established. The device was far outside the finger widths that the kit's own cells use, and the model's behaviour there was not examined further.
 
 ## Fix
-Every wide device is split into fingers of 5 um or less with ng (the mirror now uses 30u with ng=6 and 300u with ng=60). The mirror ratio then came out as drawn, and the output current follows the ratio in the sign-off runs.
+Every wide device is split into fingers of 5 um or less with ng (the mirror now uses 30u with ng=6 and 300u with ng=60). With fingers, the same operating-point run gave an output current close to the drawn ratio.
