@@ -1,12 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/susquad.toml
 
-.PHONY: all setup rtl test system signoff crossings tables clean
+.PHONY: all setup rtl test system signoff crossings tables layout rules clean
 
 all: rtl
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout gdstk
 
 build/rtl/band_search.vvp: rtl/band_search.sv rtl/band_search_cosim.sv benches/cosim/build_vvp.sh
 	sh benches/cosim/build_vvp.sh
@@ -19,17 +19,23 @@ test: setup
 system: setup rtl
 	signoff sim $(CONFIG) system --corner typ
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
-crossings: setup rtl
-	for corner in slow_hot fast_low slow_bcs fast_wcs; do \
-	  signoff sim benches/crossings.toml startup --corner $$corner && \
-	  signoff sim benches/crossings.toml system --corner $$corner || exit 1; \
-	done
+crossings: setup rtl layout
+	signoff sim benches/crossings.toml startup tuned bands buffer_loop system --corner slow_hot,fast_low,slow_bcs,fast_wcs --samples 0
 
 tables:
 	$(PYTHON) sizing/devtables.py
+
+layout: build/gds/sq_core.gds
+
+build/gds/sq_core.gds: layout/sq_core.py layout/devices.py | setup
+	$(PYTHON) layout/sq_core.py
+
+rules: setup layout
+	PYTHONPATH=python $(PYTHON) -m susquad.layout_rules build/gds/sq_core.gds --top sq_core
 
 clean:
 	rm -rf build

@@ -1,32 +1,63 @@
-susquad bands at vctrl 0.5, 0.7 and 0.9 V
+susquad bands, one transient for each vctrl level with the bands stepped inside
 .include ../spice/susquad.spice
 .param vdd=1.2
-.param band=0
+.param vlevel=0.9 unit=2.1n
 
-* band bits from the band number
-.param bit0={band - 2*floor(band/2)}
-.param bit1={floor(band/2) - 2*floor(band/4)}
-.param bit2={floor(band/4) - 2*floor(band/8)}
-.param bit3={floor(band/8)}
+* schedule, the same as BENCH_WINDOWS in python/susquad/bands.py
+* band k is switched in at switch(k) and measured from start(k) for unit*(1 + growth*k),
+* as the period grows with the bank capacitance
+.param first=6n settle=1.5n growth=0.072 ramp=100p
+.func start(k) {first + k*settle + unit*(k + growth*k*(k-1)/2)}
+.func switch(k) {start(k) - settle}
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 ib vdd ibias 20u
 
-* en at 0 through 50 ohm
-ven en_src 0 pwl(0 0 100p {vdd})
+* en high from the start, ring seeded by .ic
+* an en edge or a vctrl step drags vcas in sq_vtoi, which takes about 60 ns to recover
+* and meanwhile shifts the frequency by up to 2.5% at the slow corner. each level
+* therefore runs its own transient from the operating point
+ven en_src 0 {vdd}
 ren en_src en 50
+.ic v(xip.p0)=0.8 v(xip.p90)=0 v(xip.p180)=0 v(xip.p270)=0.8
 
-* vctrl 0.5 V, 0.7 V from 12 ns, 0.9 V from 17 ns
-vctrl vctrl_src 0 pwl(0 0.5 12n 0.5 12.1n 0.7 17n 0.7 17.1n 0.9)
+* vctrl at the level of the transient
+vctrl vctrl_src 0 {vlevel}
 rctrl vctrl_src vctrl 50
 
-* band from dc through the kit buffer
-vb0 b0_src 0 {vdd*bit0}
-vb1 b1_src 0 {vdd*bit1}
-vb2 b2_src 0 {vdd*bit2}
-vb3 b3_src 0 {vdd*bit3}
+* band bits through the kit buffers, bands 0 to 15
+vb0 b0_src 0 pwl(0 0
++ {switch(1)} 0 {switch(1)+ramp} {vdd}
++ {switch(2)} {vdd} {switch(2)+ramp} 0
++ {switch(3)} 0 {switch(3)+ramp} {vdd}
++ {switch(4)} {vdd} {switch(4)+ramp} 0
++ {switch(5)} 0 {switch(5)+ramp} {vdd}
++ {switch(6)} {vdd} {switch(6)+ramp} 0
++ {switch(7)} 0 {switch(7)+ramp} {vdd}
++ {switch(8)} {vdd} {switch(8)+ramp} 0
++ {switch(9)} 0 {switch(9)+ramp} {vdd}
++ {switch(10)} {vdd} {switch(10)+ramp} 0
++ {switch(11)} 0 {switch(11)+ramp} {vdd}
++ {switch(12)} {vdd} {switch(12)+ramp} 0
++ {switch(13)} 0 {switch(13)+ramp} {vdd}
++ {switch(14)} {vdd} {switch(14)+ramp} 0
++ {switch(15)} 0 {switch(15)+ramp} {vdd})
+vb1 b1_src 0 pwl(0 0
++ {switch(2)} 0 {switch(2)+ramp} {vdd}
++ {switch(4)} {vdd} {switch(4)+ramp} 0
++ {switch(6)} 0 {switch(6)+ramp} {vdd}
++ {switch(8)} {vdd} {switch(8)+ramp} 0
++ {switch(10)} 0 {switch(10)+ramp} {vdd}
++ {switch(12)} {vdd} {switch(12)+ramp} 0
++ {switch(14)} 0 {switch(14)+ramp} {vdd})
+vb2 b2_src 0 pwl(0 0
++ {switch(4)} 0 {switch(4)+ramp} {vdd}
++ {switch(8)} {vdd} {switch(8)+ramp} 0
++ {switch(12)} 0 {switch(12)+ramp} {vdd})
+vb3 b3_src 0 pwl(0 0
++ {switch(8)} 0 {switch(8)+ramp} {vdd})
 xdrv0 b0 b0_src vdig 0 sg13g2_buf_1
 xdrv1 b1 b1_src vdig 0 sg13g2_buf_1
 xdrv2 b2 b2_src vdig 0 sg13g2_buf_1
@@ -42,13 +73,24 @@ cl270 clk270 0 25f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-let index = 0
-while index < 16
-  alterparam band = $&index
-  reset
-  tran 2p 22n
-  wrdata bands_{$&index}.txt v(clk0)
-  let index = index + 1
-end
+save v(clk0)
+
+alterparam vlevel=0.9
+alterparam unit=2.1n
+reset
+tran 2p 80.3n
+wrdata bands_900.txt v(clk0)
+
+alterparam vlevel=0.7
+alterparam unit=2.45n
+reset
+tran 2p 88.9n
+wrdata bands_700.txt v(clk0)
+
+alterparam vlevel=0.5
+alterparam unit=3.6n
+reset
+tran 2p 117.3n
+wrdata bands_500.txt v(clk0)
 .endc
 .end

@@ -1,9 +1,5 @@
 Susquad sq_outbuf self-bias loop gain
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.option reltol=1e-4 method=gear
 .param vdd=1.2
 .include ../spice/sq_outbuf.spice
 .include ../spice/sq_preload.spice

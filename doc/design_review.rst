@@ -107,6 +107,61 @@ are kept in the same table.
        perpendicular gates, whose systematic difference no model or
        extraction shows.
      - likely miss of phase_error in silicon
-     - The core layout will mirror its slices about the x and y axes so that
-       every gate is parallel.
-     - core layout, still open in signoff/pending
+     - The four slices are identical and placed by translation in one row,
+       so every gate runs in the same direction.
+     - layout script (layout/sq_core.py), lvs of signoff/core.toml
+   * - DR10
+     - The drawn core's wiring was first allowed 8 fF a node, while the
+       device cells, the bottom plates and the shortest bus already come
+       to 13 to 17 fF, and band 0 at slow loses about 0.7% of f(0.9) for
+       each fF.
+     - likely miss of range_high at slow
+     - The schematic carried 15 fF a node while the ring and the mirror
+       were widened, then the estimate was dropped for the extracted core.
+       The drawn core holds 30.7 fF a node and behaves like the schematic
+       with about 19 fF, and band 0 at slow reaches 2.55 GHz at vctrl
+       0.9 V (see the notes on speed at the slow corner and on the drawn
+       core).
+     - bands bench on the extracted core, range_high at slow
+   * - DR11
+     - Equal node totals do not give equal phases, because coupling to a
+       leading node and to a lagging one act with opposite signs.
+     - likely miss of phase_error and phase_error_mismatch
+     - A grounded track lies between every two node tracks, and each node
+       couples equally to its leading and lagging neighbours. The largest
+       coupling is 0.75 fF against the 0.5 fF budget, most of it inside
+       the kit's device cells, and is recorded as missed in the note on
+       the drawn core.
+     - core_phase row of signoff/core.toml, tuned bench on the extracted
+       core
+   * - DR12
+     - A deck of the core alone with its rail fed by a current source has
+       no kick, and sits on the symmetric start.
+     - blocks the core configuration's row
+     - The core_phase deck feeds the core from the schematic sq_vtoi
+       (20 uA bias, vctrl 0.7 V through 50 ohm) and loads it with four
+       schematic sq_outbuf.
+     - core_phase row of signoff/core.toml
+   * - DR13
+     - CI time is set by the schedule, and the bands decks end the run.
+     - cost, and a possible time-out
+     - The bands deck runs one transient a vctrl level with the bands
+       stepped inside it through the kit buffers. The system bench's
+       time-out was raised to 40 minutes after the extracted run at
+       typical took between 13 and 18 minutes.
+     - CI time printed by .ci/run
+   * - DR14
+     - The feedback ratio and the buffer's coupling path are nearly spent
+       as capacitance levers.
+     - likely miss of startup or phase_error_mismatch
+     - Both were left as they were. The speed came from wider ring
+       devices, a wider mirror and half-width band switches, and the
+       30-sample row was rerun on the new ring.
+     - startup and phase_error_mismatch rows
+   * - DR15
+     - Planted fault A patched only the schematic, so once the core has a
+       layout the match fails or the extracted core runs without the slip.
+     - blocks the faults check
+     - The patch changes the schematic and the layout script alike, and the
+       fault's build redraws the core.
+     - faults check of signoff/susquad.toml, startup row

@@ -26,7 +26,7 @@ def plot_bands(runs, output):
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle("bands 0 (top) to 15 (bottom), schematic")
+    figure.suptitle("bands 0 (top) to 15 (bottom), extracted core")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -44,7 +44,7 @@ def plot_startup(runs, output):
     axes[0].legend(loc="lower right", ncol=4, fontsize=8)
     axes[1].set_xlabel("time after en (ns)")
     axes[1].set_xlim(0, 6)
-    figure.suptitle("start-up at typical, band 1000, vctrl 0.7 V, schematic")
+    figure.suptitle("start-up at typical, band 1000, vctrl 0.7 V, extracted core")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -1,28 +1,28 @@
 .subckt sq_core p0 p90 p180 p270 vring kick b0 b1 b2 b3 vss
 
 * main loop, X1 (p0) X4 (p90) X3 (p180) X2 (p270)
-* n 9u/0.13u puts 2.0 GHz mid-band at 0.7 V on about 1.7 mA of rail current
-* p at twice n: 93 ps rise, 95 ps fall on the loaded node at 0.9 V, where the
-* 25 fF balance of 1.7 (sizing/tables/inv_balance.csv) gave 95 and 90 ps
-xmp0 p0 p90 vring vring sg13_lv_pmos w=18u l=0.13u ng=12
-xmn0 p0 p90 vss vss sg13_lv_nmos w=9u l=0.13u ng=6
-xmp90 p90 p180 vring vring sg13_lv_pmos w=18u l=0.13u ng=12
-xmn90 p90 p180 vss vss sg13_lv_nmos w=9u l=0.13u ng=6
-xmp180 p180 p270 vring vring sg13_lv_pmos w=18u l=0.13u ng=12
-xmn180 p180 p270 vss vss sg13_lv_nmos w=9u l=0.13u ng=6
-xmp270 p270 p0 vring vring sg13_lv_pmos w=18u l=0.13u ng=12
-xmn270 p270 p0 vss vss sg13_lv_nmos w=9u l=0.13u ng=6
+* n 12u/0.13u outweighs the 15 fF of wiring and the buffer's coupling path,
+* so band 0 at the slow corner still reaches 2.49 GHz at vctrl 0.9 V on the
+* same rail voltage; p at twice n balances rise and fall at the operating rail
+xmp0 p0 p90 vring vring sg13_lv_pmos w=24u l=0.13u ng=8
+xmn0 p0 p90 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmp90 p90 p180 vring vring sg13_lv_pmos w=24u l=0.13u ng=8
+xmn90 p90 p180 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmp180 p180 p270 vring vring sg13_lv_pmos w=24u l=0.13u ng=8
+xmn180 p180 p270 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmp270 p270 p0 vring vring sg13_lv_pmos w=24u l=0.13u ng=8
+xmn270 p270 p0 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 
 * feedback f1 to f4 from the opposite node, 0.8 of main
 * below about 0.7 the forced latch (p0 and p180 high) holds at slow and cold
-xfp0 p0 p180 vring vring sg13_lv_pmos w=14.4u l=0.13u ng=12
-xfn0 p0 p180 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=6
-xfp90 p90 p270 vring vring sg13_lv_pmos w=14.4u l=0.13u ng=12
-xfn90 p90 p270 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=6
-xfp180 p180 p0 vring vring sg13_lv_pmos w=14.4u l=0.13u ng=12
-xfn180 p180 p0 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=6
-xfp270 p270 p90 vring vring sg13_lv_pmos w=14.4u l=0.13u ng=12
-xfn270 p270 p90 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=6
+xfp0 p0 p180 vring vring sg13_lv_pmos w=19.2u l=0.13u ng=8
+xfn0 p0 p180 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4
+xfp90 p90 p270 vring vring sg13_lv_pmos w=19.2u l=0.13u ng=8
+xfn90 p90 p270 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4
+xfp180 p180 p0 vring vring sg13_lv_pmos w=19.2u l=0.13u ng=8
+xfn180 p180 p0 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4
+xfp270 p270 p90 vring vring sg13_lv_pmos w=19.2u l=0.13u ng=8
+xfn270 p270 p90 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4
 
 * start-up kick
 * the ring is symmetric under p0 <-> p180, so a start from the latch (or from
@@ -42,30 +42,25 @@ xbank270 p270 b0 b1 b2 b3 vss sq_bank
 * rail decoupling
 xdec vring vss cap_cmim w=10u l=10u
 
-* estimated wire loads
-cw0 p0 vss 4f
-cw90 p90 vss 4f
-cw180 p180 vss 4f
-cw270 p270 vss 4f
-cwr vring vss 10f
 .ends
 
 * binary bank of 1, 2, 4 and 8 units on one node
 * unit 2.4u x 2.4u (9 fF) gives a band-0 step near 5% and a range of 1.9
-* switch width scales with its group: ron x c near 5 ps, off drain about 10% of the group
+* switch width scales with its group at 0.6u a unit: ron x c near 10 ps, and the
+* off drain leaves about 6 fF less on the node at band 0 than at twice the width
 .subckt sq_bank node b0 b1 b2 b3 vss
 xc0 node g0 cap_cmim w=2.4u l=2.4u
-xs0 g0 b0 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xs0 g0 b0 vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 xc1a node g1 cap_cmim w=2.4u l=2.4u
 xc1b node g1 cap_cmim w=2.4u l=2.4u
-xs1 g1 b1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+xs1 g1 b1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 
 xc2a node g2 cap_cmim w=2.4u l=2.4u
 xc2b node g2 cap_cmim w=2.4u l=2.4u
 xc2c node g2 cap_cmim w=2.4u l=2.4u
 xc2d node g2 cap_cmim w=2.4u l=2.4u
-xs2 g2 b2 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4
+xs2 g2 b2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4
 
 xc3a node g3 cap_cmim w=2.4u l=2.4u
 xc3b node g3 cap_cmim w=2.4u l=2.4u
@@ -75,5 +70,5 @@ xc3e node g3 cap_cmim w=2.4u l=2.4u
 xc3f node g3 cap_cmim w=2.4u l=2.4u
 xc3g node g3 cap_cmim w=2.4u l=2.4u
 xc3h node g3 cap_cmim w=2.4u l=2.4u
-xs3 g3 b3 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xs3 g3 b3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8
 .ends

@@ -16,10 +16,13 @@ xnf pin ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xnt pin vctrl sdeg vss sg13_lv_nmos w=6u l=0.5u
 xrd sdeg vss vss rppd w=0.5u l=2u
 
-* cascode bias from a copy of ibias, three times over
-* 3u/0.7u at 60 uA sits one saturation voltage below the mirror's gate
-xncb vcas ibias vss vss sg13_lv_nmos w=6u l=1u ng=3
-xpcb vcas vcas vdd vdd sg13_lv_pmos w=3u l=0.7u ng=2
+* cascode bias from a copy of ibias, six times over
+* at the slow corner the mirror's output pair runs in triode and its current
+* follows vcas, so 120 uA restores vcas after an en edge or a vctrl step about
+* twice as fast as 60 uA (drift of f(0.9) on band 0 from 10 to 60 ns: 0.5%
+* against 0.8%)
+xncb vcas ibias vss vss sg13_lv_nmos w=12u l=1u ng=6
+xpcb vcas vcas vdd vdd sg13_lv_pmos w=6u l=0.7u ng=4
 
 * vcas reservoir
 * the output cascode's source jumps about 0.35 V when en rises and drags vcas
@@ -27,14 +30,15 @@ xpcb vcas vcas vdd vdd sg13_lv_pmos w=3u l=0.7u ng=2
 * comes up in about 1.5 ns instead of 8
 xcas vdd vcas vdd vdd sg13_lv_pmos w=30u l=10u ng=6
 
-* wide-swing cascoded mirror, 1 to 10
-* 0.2u length keeps the gate charge small enough for a 1.5 ns start; 300u of
-* output width is what holds the slow corner's rail (0.95 V at 1.08 V) near
-* saturation, and 2.4 GHz at vctrl 0.9 V on band 0 there
-xpm1 x1 pin vdd vdd sg13_lv_pmos w=30u l=0.2u ng=6
-xpc1 pin vcas x1 vdd sg13_lv_pmos w=30u l=0.2u ng=6
-xpm2 x2 pin vdd vdd sg13_lv_pmos w=300u l=0.2u ng=60
-xpc2 vring vcas x2 vdd sg13_lv_pmos w=300u l=0.2u ng=60
+* wide-swing cascoded mirror, 1 to 13.3
+* at the slow corner the output pair runs in triode at vctrl 0.9 V, and there
+* its width, not the ratio, sets the rail current. 600u at 0.13u gives the
+* drawn core 2.31 GHz on band 0 with half the gate charge of 800u at 0.2u,
+* which would start 0.8 ns later for 2.34 GHz
+xpm1 x1 pin vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9
+xpc1 pin vcas x1 vdd sg13_lv_pmos w=45u l=0.13u ng=9
+xpm2 x2 pin vdd vdd sg13_lv_pmos w=600u l=0.13u ng=120
+xpc2 vring vcas x2 vdd sg13_lv_pmos w=600u l=0.13u ng=120
 
 * disable: mirror gate to vdd, rail to vss
 xpoff pin en vdd vdd sg13_lv_pmos w=2u l=0.13u

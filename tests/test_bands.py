@@ -1,11 +1,16 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import synth
 
 from susquad.bands import (
+    BENCH_FIRST,
+    BENCH_SETTLE,
     BENCH_WINDOWS,
     band_rows,
+    bench_file,
     capture_mhz,
     highest_ghz,
     kvco_mhz_v,
@@ -136,28 +141,124 @@ def test_single_band_fails():
         overlap_pct([(1.9, 2.0, 2.1)])
 
 
-def write_band_files(folder, periods, count=3):
-    """bands_N.txt whose clock runs at each level's period inside that level's window."""
-    time = synth.sample_times(22e-9, seed=7)
-    for band in range(count):
+DECK = Path(__file__).resolve().parent.parent / "benches" / "bands.sp"
+SCALE = {"n": 1e-9, "p": 1e-12, "u": 1e-6}
+
+
+def write_band_files(folder, table, windows=BENCH_WINDOWS):
+    """bands_MV.txt whose clock runs at each window's frequency from 1 ns before the window to its end."""
+    for vctrl in {level for _, level in windows}:
+        own = {band: span for (band, level), span in windows.items() if level == vctrl}
+        time = synth.sample_times(max(stop for _, stop in own.values()), seed=7)
         values = np.zeros_like(time)
-        for vctrl, (start, stop) in BENCH_WINDOWS.items():
+        for band, (start, stop) in own.items():
             inside = (time >= start - 1e-9) & (time <= stop)
-            values[inside] = synth.clock(time[inside], start - 1e-9, periods[band][vctrl])
-        synth.write_table(folder / f"bands_{band}.txt", time, {"v(clk0)": values})
+            values[inside] = synth.clock(time[inside], start - 1e-9, 1e-9 / table[band][vctrl])
+        synth.write_table(folder / bench_file(vctrl), time, {"v(clk0)": values})
 
 
-def test_band_table_reads_each_level(tmp_path):
-    periods = [{0.5: 800e-12, 0.7: 500e-12, 0.9: 400e-12}, {0.5: 1000e-12, 0.7: 625e-12, 0.9: 500e-12}, {0.5: 1250e-12, 0.7: 800e-12, 0.9: 625e-12}]
-    write_band_files(tmp_path, periods)
-    table = read_band_table(tmp_path, synth.VDD, count=3)
-    for row, expected in zip(table, periods):
-        for vctrl, period in expected.items():
-            assert row[vctrl] == pytest.approx(1e-9 / period, rel=1e-3)
+def test_band_table_reads_every_window(tmp_path):
+    table = linear_table()
+    write_band_files(tmp_path, table)
+    measured = read_band_table(tmp_path, synth.VDD)
+    assert len(measured) == 16
+    for band, row in enumerate(measured):
+        for vctrl in (0.5, 0.7, 0.9):
+            assert row[vctrl] == pytest.approx(table[band][vctrl], rel=1e-3)
 
 
-def test_band_table_missing_file_fails(tmp_path):
-    periods = [{0.5: 800e-12, 0.7: 500e-12, 0.9: 400e-12}] * 2
-    write_band_files(tmp_path, periods, count=2)
-    with pytest.raises(WaveformError):
-        read_band_table(tmp_path, synth.VDD, count=3)
+def test_band_table_with_own_windows(tmp_path):
+    windows = {(0, 0.5): (2e-9, 5e-9), (1, 0.5): (7e-9, 10e-9), (0, 0.7): (2e-9, 4e-9)}
+    table = {0: {0.5: 2.0, 0.7: 2.5}, 1: {0.5: 1.5}}
+    write_band_files(tmp_path, table, windows)
+    measured = read_band_table(tmp_path, synth.VDD, windows)
+    assert measured[0] == pytest.approx({0.5: 2.0, 0.7: 2.5}, rel=1e-3)
+    assert measured[1] == pytest.approx({0.5: 1.5}, rel=1e-3)
+
+
+def test_band_table_too_few_periods_fails(tmp_path):
+    table = linear_table()
+    start, stop = BENCH_WINDOWS[15, 0.5]
+    table[15][0.5] = 1e-9 / (0.45 * (stop - start))
+    write_band_files(tmp_path, table)
+    with pytest.raises(MeasurementError, match="band 15 at vctrl 0.5 V has [12] whole periods .* at least 3"):
+        read_band_table(tmp_path, synth.VDD)
+
+
+def test_band_table_missing_level_fails(tmp_path):
+    write_band_files(tmp_path, linear_table())
+    (tmp_path / bench_file(0.7)).unlink()
+    with pytest.raises(WaveformError, match="bands_700.txt: file not found"):
+        read_band_table(tmp_path, synth.VDD)
+
+
+# schedule of the bench
+
+def test_windows_leave_settling_between_bands():
+    assert len(BENCH_WINDOWS) == 48
+    for vctrl in (0.5, 0.7, 0.9):
+        assert BENCH_WINDOWS[0, vctrl][0] == pytest.approx(BENCH_FIRST)
+        for band in range(15):
+            stop = BENCH_WINDOWS[band, vctrl][1]
+            start = BENCH_WINDOWS[band + 1, vctrl][0]
+            assert start - stop == pytest.approx(BENCH_SETTLE)
+
+
+def number(word):
+    return float(word[:-1]) * SCALE[word[-1]] if word[-1] in SCALE else float(word)
+
+
+def read_deck(deck):
+    """Parameters, functions, pwl sources and transients of the deck, in seconds and with {vdd} as 1."""
+    statements = []
+    for line in deck.read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line.strip())
+
+    params, bodies, sources, runs = {}, {}, {}, []
+    for statement in statements:
+        words = statement.split()
+        if words[0] == ".param":
+            params.update((name, number(value)) for name, value in (word.split("=") for word in words[1:]) if "{" not in value)
+        elif words[0] == ".func":
+            bodies[statement.split()[1].split("(")[0]] = statement[statement.index("{") + 1 : statement.rindex("}")]
+        elif "pwl(" in statement:
+            sources[words[0]] = statement[statement.index("pwl(") + 4 : statement.rindex(")")].split()
+        elif words[0] == "alterparam":
+            name, value = words[1].split("=")
+            params[name] = number(value)
+        elif words[0] == "tran":
+            runs.append({"params": dict(params), "stop": number(words[2])})
+        elif words[0] == "wrdata":
+            runs[-1]["file"] = words[1]
+    return bodies, sources, runs
+
+
+def evaluate(text, bodies, params):
+    names = dict(params, vdd=1.0)
+    for name, body in bodies.items():
+        names[name] = lambda k, body=body: eval(body, {"__builtins__": {}}, dict(names, k=k))
+    return eval(text.strip("{}"), {"__builtins__": {}}, names)
+
+
+def test_deck_steps_the_bands_in_the_windows():
+    bodies, sources, runs = read_deck(DECK)
+    assert "vctrl vctrl_src 0 {vlevel}" in DECK.read_text()
+    assert sorted(run["params"]["vlevel"] for run in runs) == [0.5, 0.7, 0.9]
+    for run in runs:
+        params = run["params"]
+        vctrl = params["vlevel"]
+        assert run["file"] == bench_file(vctrl)
+        assert run["stop"] >= BENCH_WINDOWS[15, vctrl][1] - 1e-15
+        pwl = {}
+        for bit in range(4):
+            words = [evaluate(word, bodies, params) for word in sources[f"vb{bit}"]]
+            pwl[bit] = (words[0::2], words[1::2])
+        for band in range(16):
+            start, stop = BENCH_WINDOWS[band, vctrl]
+            assert evaluate(f"start({band})", bodies, params) == pytest.approx(start)
+            for time in (start, stop):
+                bits = [np.interp(time, *pwl[bit]) for bit in range(4)]
+                assert bits == pytest.approx([(band >> bit) & 1 for bit in range(4)]), f"band {band} at {vctrl} V"

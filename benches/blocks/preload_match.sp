@@ -1,8 +1,5 @@
 sq_preload against the sq_prescaler load
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .option reltol=1e-4 method=gear
 .temp 27
 .param vdd=1.2
@@ -10,7 +7,7 @@ sq_preload against the sq_prescaler load
 .include ../../spice/sq_outbuf.spice
 .include ../../spice/sq_prescaler.spice
 .include ../../spice/sq_preload.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 

@@ -1,15 +1,12 @@
 sq_prescaler division from an all-zero start
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .option reltol=1e-4 method=gear
 .temp 27
 .param vdd=1.2
 .param flow=1.5e9 fmid=2e9 fhigh=3.6e9 edge=30p swing=0.8
 .include ../../spice/sq_outbuf.spice
 .include ../../spice/sq_prescaler.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 

@@ -7,8 +7,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 NGSPICE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
 
 # process, supply, temperature, resistor and capacitor corner
 CORNERS = {
@@ -36,21 +37,20 @@ FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)$")
 
 def corner_deck(deck, corner, settings):
     mos, vdd, temp, passive = CORNERS[corner]
-    lines = []
-    for line in deck.read_text().splitlines():
+    title, *body = deck.read_text().splitlines()
+    lines = [title]
+    for name, section in (("cornerMOSlv.lib", mos), ("cornerCAP.lib", f"cap_{passive}"), ("cornerRES.lib", f"res_{passive}")):
+        lines.append(f".lib {NGSPICE / 'models' / name} {section}")
+    lines.append(f".temp {temp}")
+    for line in body:
         words = line.split()
-        if line.startswith(".lib") and len(words) == 3:
-            name = Path(words[1]).name
-            section = {"cornerMOSlv.lib": mos, "cornerCAP.lib": f"cap_{passive}",
-                       "cornerRES.lib": f"res_{passive}"}.get(name)
-            if section:
-                line = f".lib {NGSPICE / 'models' / name} {section}"
-        elif line.startswith(".temp"):
-            line = f".temp {temp}"
-        elif line.startswith(".param vdd="):
+        if line.startswith((".lib", ".temp")):
+            continue
+        if line.startswith(".param vdd="):
             line = f".param vdd={vdd}"
         elif line.startswith(".include") and len(words) == 2:
-            line = f".include {(deck.parent / words[1]).resolve()}"
+            local = deck.parent / words[1]
+            line = f".include {local.resolve() if local.exists() else STDCELL / words[1]}"
         elif line.startswith(".param"):
             for name, value in settings.items():
                 line = re.sub(rf"(\s{name}=)\S+", rf"\g<1>{value}", line)

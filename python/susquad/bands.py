@@ -3,22 +3,60 @@ from collections.abc import Mapping
 from pathlib import Path
 
 from susquad.errors import BandTableError, MeasurementError
-from susquad.waveform import frequency, load
+from susquad.waveform import crossings, load, window
 
 VCTRL_LEVELS = (0.5, 0.7, 0.9)
 VCTRL_SPAN = VCTRL_LEVELS[2] - VCTRL_LEVELS[0]
-
-# measurement windows of each vctrl level, as benches/bands.sp steps vctrl
-BENCH_WINDOWS = {0.5: (6e-9, 12e-9), 0.7: (14e-9, 17e-9), 0.9: (19e-9, 22e-9)}
 BENCH_BANDS = 16
+MIN_PERIODS = 3
+
+# schedule of benches/bands.sp, one transient a vctrl level with bands 0 to 15 inside it
+# band k is measured from first + k*settle + unit*(k + growth*k*(k-1)/2) for
+# unit*(1 + growth*k), as the period grows by about 7% a band with the bank
+BENCH_FIRST = 6e-9
+BENCH_SETTLE = 1.5e-9
+BENCH_GROWTH = 0.072
+
+# five periods of band 0 at the slow corner, which leaves four whole periods in every window
+BENCH_UNIT = {0.5: 3.6e-9, 0.7: 2.45e-9, 0.9: 2.1e-9}
 
 
-def read_band_table(folder, vdd, windows=BENCH_WINDOWS, count=BENCH_BANDS):
-    """{vctrl: GHz} for each band, from the bands_N.txt files of one bands run."""
-    table = []
-    for band in range(count):
-        time, columns = load(Path(folder) / f"bands_{band}.txt", ["v(clk0)"])
-        table.append({vctrl: frequency(time, columns["v(clk0)"], vdd / 2, *window) / 1e9 for vctrl, window in windows.items()})
+def bench_windows():
+    """{(band, vctrl): (start, stop)} in seconds from the start of that level's transient."""
+    windows = {}
+    for vctrl in VCTRL_LEVELS:
+        unit = BENCH_UNIT[vctrl]
+        for band in range(BENCH_BANDS):
+            start = BENCH_FIRST + band * BENCH_SETTLE + unit * (band + BENCH_GROWTH * band * (band - 1) / 2)
+            windows[band, vctrl] = (start, start + unit * (1 + BENCH_GROWTH * band))
+    return windows
+
+
+BENCH_WINDOWS = bench_windows()
+
+
+def bench_file(vctrl):
+    return f"bands_{round(vctrl * 1000)}.txt"
+
+
+def read_band_table(folder, vdd, windows=BENCH_WINDOWS):
+    """{vctrl: GHz} for each band, from the bands_MV.txt files of one bands run."""
+    count = 1 + max(band for band, _ in windows)
+    table = [{} for _ in range(count)]
+    for vctrl in sorted({vctrl for _, vctrl in windows}):
+        time, columns = load(Path(folder) / bench_file(vctrl), ["v(clk0)"])
+        edges = crossings(time, columns["v(clk0)"], vdd / 2, "rise")
+        for (band, level), (start, stop) in windows.items():
+            if level != vctrl:
+                continue
+            inside = window(edges, start, stop)
+            periods = len(inside) - 1
+            if periods < MIN_PERIODS:
+                raise MeasurementError(
+                    f"band {band} at vctrl {vctrl} V has {max(periods, 0)} whole periods from "
+                    f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns, at least {MIN_PERIODS} are needed"
+                )
+            table[band][vctrl] = periods / (inside[-1] - inside[0]) / 1e9
     return table
 
 

@@ -23,4 +23,4 @@ The delay tables drive each inverter from a copy of itself, so the input edge sc
 python3 sizing/devtables.py --work /path/to/scratch
 ```
 
-The script needs ngspice and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). It writes its decks, logs and a `.spiceinit` (one thread, the kit's OSDI models) into the scratch folder, or into a new temporary folder when `--work` is not given, and writes only the CSV files into `tables/`. It runs two ngspice processes at a time (`--jobs`) and takes under a minute. `--corners typ` limits the run to the typical corner.
+The script needs ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. It writes its decks, logs and a `.spiceinit` (one thread, the kit's OSDI models) into the scratch folder, or into a new temporary folder when `--work` is not given, and writes only the CSV files into `tables/`. It runs two ngspice processes at a time (`--jobs`) and takes under a minute. `--corners typ` limits the run to the typical corner.

@@ -1,7 +1,7 @@
 # Mirror short of headroom at the slow corner
 
 ## Symptom
-After the buffers were doubled (see buffer-mismatch.md), band 0 at the slow corner ran at 2.00 GHz at vctrl 0.7 V, so the search ended with no band left above the target, and the capture figure at slow fell from 403 to 283 MHz (system bench, clean-clone CI run, schematic).
+After the buffers were doubled (see the note on buffer mismatch), band 0 at the slow corner ran at 2.00 GHz at vctrl 0.7 V, so the search ended with no band left above the target, and the capture figure at slow fell from 403 to 283 MHz (system bench, clean-clone CI run, schematic).
 
 ## Cause
 At ss, 0 C and 1.08 V the ring needs a rail of about 0.90 V at vctrl 0.7 V and 0.94 V at 0.9 V to carry its current. That leaves the wide-swing cascoded mirror 0.14 to 0.18 V, while its two saturation voltages need about 0.25 V, so the output pair runs in triode and the mirror's current falls as vring rises. With L = 0.13 um the ring cannot run faster at a lower rail without more device width, which adds node capacitance at nearly the same rate.
