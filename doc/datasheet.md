@@ -67,16 +67,16 @@ sq_core measures 58.80 by 59.79 um. Four identical slices, placed by translation
 
 ## Crossings
 
-The corners were also crossed once, outside CI, with `make crossings` (benches/crossings.toml, schematic). Every row of the two benches run there is met.
+The corners were also crossed once, outside CI, with `make crossings` (benches/crossings.toml, the startup, system, bands, tuned and buffer_loop benches without mismatch samples, extracted core). Every row is met at every crossing. The supply current row is set at typical alone, and the table gives the crossings' figure for reference.
 
-| Crossing | Start-up | Band chosen | f(0.5 V) | f(0.7 V) | f(0.9 V) | Capture |
-|---|---|---|---|---|---|---|
-| ss, 1.08 V, 105 C, passives wcs | 2.93 ns | 0 | 1.549 GHz | 2.091 GHz | 2.379 GHz | 379 MHz |
-| ff, 1.08 V, 105 C, passives bcs | 1.84 ns | 9 | 1.519 GHz | 2.020 GHz | 2.332 GHz | 332 MHz |
-| ss, 1.08 V, 0 C, passives bcs | 2.91 ns | 1 | 1.349 GHz | 2.033 GHz | 2.351 GHz | 351 MHz |
-| ff, 1.32 V, 105 C, passives wcs | 2.09 ns | 8 | 1.478 GHz | 1.994 GHz | 2.467 GHz | 467 MHz |
+| Crossing | Start-up | Band chosen | f(0.5 V) | f(0.7 V) | f(0.9 V) | Capture | Phase error | Lowest | Highest | Overlap | Buffer margin | Supply |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 105 C, passives wcs | 2.88 ns | 1 | 1.419 GHz | 1.965 GHz | 2.363 GHz | 363 MHz | 0.060 deg | 0.84 GHz | 2.48 GHz | 800% | 82.5 deg | 2.61 mA |
+| ff, 1.08 V, 105 C, passives bcs | 1.74 ns | 14 | 1.491 GHz | 1.970 GHz | 2.368 GHz | 368 MHz | 0.016 deg | 1.46 GHz | 3.66 GHz | 897% | 78.0 deg | 3.68 mA |
+| ss, 1.08 V, 0 C, passives bcs | 3.10 ns | 1 | 1.311 GHz | 2.030 GHz | 2.502 GHz | 502 MHz | 0.037 deg | 0.83 GHz | 2.61 GHz | 1151% | 65.3 deg | 2.69 mA |
+| ff, 1.32 V, 105 C, passives wcs | 2.00 ns | 13 | 1.480 GHz | 1.957 GHz | 2.401 GHz | 401 MHz | 0.037 deg | 1.41 GHz | 3.89 GHz | 826% | 79.1 deg | 4.40 mA |
 
-At ff with wcs passives the search kept band 8 at 1.994 GHz, within one count step (2.5%) below the target, which the counting resolution allows.
+Start-up, phase error, lowest and highest frequency, overlap, buffer margin and supply come from the startup, tuned, bands and buffer_loop benches, and the band and the three frequencies from the system bench, whose search ran 25 ns after en. Three crossings kept a band that runs up to 2.2% below 2.0 GHz at 0.7 V, within one count step (2.5%), and the frequency still drifts down by up to 1% after en while the search runs (see the note on vcas drift). The duty cycle stayed within 49.92% and 50.13%.
 
 ## Supply current
 
