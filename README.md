@@ -24,7 +24,7 @@ Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv de
 
 ## Results
 
-sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. [doc/datasheet.md](doc/datasheet.md) has the curves and the design figures behind them.
+sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core, made by .ci/run in a clean clone (1608 s for the build, the tests and both configurations on 8 cores), at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. [doc/datasheet.md](doc/datasheet.md) has the curves and the design figures behind them.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|

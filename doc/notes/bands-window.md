@@ -8,3 +8,5 @@ At 0.5 V the slow corner's rail current is lowest, and the larger mirror gate ta
 
 ## Fix
 The 0.5 V level now lasts 12 ns and is measured from 6 to 12 ns (four periods of the slowest band at slow), and the 0.7 V and 0.9 V levels follow at 12 and 17 ns. The bench costs about a fifth more time. Start-up at vctrl 0.5 V is not a row of the specification, which sets the start-up figure at band 1000 and 0.7 V, but a PLL that enables the ring at a low vctrl should allow about 6 ns at slow.
+
+The bench was later rebuilt as one transient for each vctrl level from the operating point, with the bands stepped inside it (see the note on vcas drift), and it now fails on any window that holds fewer than three whole periods.
