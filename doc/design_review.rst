@@ -119,8 +119,8 @@ are kept in the same table.
      - The schematic carried 15 fF a node while the ring and the mirror
        were widened, then the estimate was dropped for the extracted core.
        The drawn core holds 30.7 fF a node and behaves like the schematic
-       with about 19 fF, and band 0 at slow reaches 2.55 GHz at vctrl
-       0.9 V (see the notes on speed at the slow corner and on the drawn
+       with about 19 fF, and band 0 at slow reaches 2.52 GHz at vctrl
+       0.9 V (bands bench, sign-off run; see the notes on speed at the slow corner and on the drawn
        core).
      - bands bench on the extracted core, range_high at slow
    * - DR11

@@ -1,9 +1,9 @@
 .subckt sq_core p0 p90 p180 p270 vring kick b0 b1 b2 b3 vss
 
 * main loop, X1 (p0) X4 (p90) X3 (p180) X2 (p270)
-* n 12u/0.13u outweighs the 15 fF of wiring and the buffer's coupling path,
-* so band 0 at the slow corner still reaches 2.49 GHz at vctrl 0.9 V on the
-* same rail voltage; p at twice n balances rise and fall at the operating rail
+* n 12u/0.13u outweighs the drawn wiring and the buffer's coupling path, so
+* band 0 at the slow corner still reaches 2.5 GHz at vctrl 0.9 V on the same
+* rail voltage; p at twice n balances rise and fall at the operating rail
 xmp0 p0 p90 vring vring sg13_lv_pmos w=24u l=0.13u ng=8
 xmn0 p0 p90 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 xmp90 p90 p180 vring vring sg13_lv_pmos w=24u l=0.13u ng=8
@@ -41,11 +41,10 @@ xbank270 p270 b0 b1 b2 b3 vss sq_bank
 
 * rail decoupling
 xdec vring vss cap_cmim w=10u l=10u
-
 .ends
 
 * binary bank of 1, 2, 4 and 8 units on one node
-* unit 2.4u x 2.4u (9 fF) gives a band-0 step near 5% and a range of 1.9
+* unit 2.4u x 2.4u (9 fF) gives a band-0 step near 5% and a range of 1.6 to 1.8
 * switch width scales with its group at 0.6u a unit: ron x c near 10 ps, and the
 * off drain leaves about 6 fF less on the node at band 0 than at twice the width
 .subckt sq_bank node b0 b1 b2 b3 vss

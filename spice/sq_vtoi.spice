@@ -32,9 +32,9 @@ xcas vdd vcas vdd vdd sg13_lv_pmos w=30u l=10u ng=6
 
 * wide-swing cascoded mirror, 1 to 13.3
 * at the slow corner the output pair runs in triode at vctrl 0.9 V, and there
-* its width, not the ratio, sets the rail current. 600u at 0.13u gives the
-* drawn core 2.31 GHz on band 0 with half the gate charge of 800u at 0.2u,
-* which would start 0.8 ns later for 2.34 GHz
+* its width, not the ratio, sets the rail current. On the first drawing of the
+* core 600u at 0.13u gave 2.31 GHz on band 0 with half the gate charge of 800u
+* at 0.2u, which started 0.8 ns later for 2.34 GHz
 xpm1 x1 pin vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9
 xpc1 pin vcas x1 vdd sg13_lv_pmos w=45u l=0.13u ng=9
 xpm2 x2 pin vdd vdd sg13_lv_pmos w=600u l=0.13u ng=120

@@ -20,7 +20,7 @@ band_search (rtl/band_search.sv) has the ports clk_ref, rst_n, en, fdiv, band[3:
 
 ## Operation
 
-When en rises, the mirror gate leaves vdd and vring comes up. A start-up kick holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. The buffers' self-bias settles within the same time, and all four outputs reach 90% of their swing within 3.69 ns at every corner (2.68 ns at typical, startup bench, sign-off run). The frequency then drifts by up to about 1% over the next 60 ns while the cascode bias recovers from the en edge (see the note on vcas drift).
+When en rises, the mirror gate leaves vdd and vring comes up. A start-up kick holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. The buffers' self-bias settles within the same time, and all four outputs reach 90% of their swing within 3.69 ns at every corner (2.68 ns at typical, startup bench, sign-off run). The frequency then drifts down while the cascode bias recovers from the en edge, by 0.5% on band 0 at slow between 10 and 60 ns after en (see the note on vcas drift).
 
 The search starts on band 1000. Each bit opens a window of four reference periods, counts both edges of fdiv in it (40 edges at 2.0 GHz, a step of 2.5%), and keeps the trial bit if the count is 40 or more. The four bits take 20 reference periods after two periods of reset synchronisation and one to open the first window, so done rises 225 ns after reset is released.
 
@@ -76,7 +76,7 @@ The corners were also crossed once, outside CI, with `make crossings` (benches/c
 | ss, 1.08 V, 0 C, passives bcs | 3.10 ns | 1 | 1.311 GHz | 2.030 GHz | 2.502 GHz | 502 MHz | 0.037 deg | 0.83 GHz | 2.61 GHz | 1151% | 65.3 deg | 2.69 mA |
 | ff, 1.32 V, 105 C, passives wcs | 2.00 ns | 13 | 1.480 GHz | 1.957 GHz | 2.401 GHz | 401 MHz | 0.037 deg | 1.41 GHz | 3.89 GHz | 826% | 79.1 deg | 4.40 mA |
 
-Start-up, phase error, lowest and highest frequency, overlap, buffer margin and supply come from the startup, tuned, bands and buffer_loop benches, and the band and the three frequencies from the system bench, whose search ran 25 ns after en. Three crossings kept a band that runs up to 2.2% below 2.0 GHz at 0.7 V, within one count step (2.5%), and the frequency still drifts down by up to 1% after en while the search runs (see the note on vcas drift). The duty cycle stayed within 49.92% and 50.13%.
+Start-up, phase error, lowest and highest frequency, overlap, buffer margin and supply come from the startup, tuned, bands and buffer_loop benches, and the band and the three frequencies from the system bench, whose search ran 25 ns after en. Three crossings kept a band that runs up to 2.2% below 2.0 GHz at 0.7 V, within one count step (2.5%), and the frequency still drifts down after en while the search runs (see the note on vcas drift). The duty cycle stayed within 49.92% and 50.13%.
 
 ## Supply current
 

@@ -1,7 +1,7 @@
 # Frequency drift after an en edge or a vctrl step
 
 ## Symptom
-While the bands bench was being shortened, bands measured 2 ns after a vctrl step or 6 to 22 ns after en read up to 2.7% high at the slow corner, and settled within 0.1% only about 60 ns later (long transients of the bands deck at slow, one band and level each, schematic core with the 4 fF estimate). The first bands deck measured inside that drift, so its figures were 0.2% to 2.4% off.
+While the bands bench was being shortened, bands measured 2 ns after a vctrl step or 6 to 22 ns after en read up to 2.7% high at the slow corner, and settled within 0.1% only about 60 ns later (long transients of one band and level each at slow, run while the ring was being resized, so on an intermediate netlist). The first bands deck measured inside that drift, so its figures were 0.2% to 2.4% off.
 
 ## Cause
 An en edge or a vctrl step moves the mirror gate and the output cascode's source, and the cascode's gate capacitance drags vcas, which the 2.5 pF reservoir then holds away from its bias. At the slow corner the mirror's output pair runs in triode, so the rail current follows vcas, and vcas returns only as fast as the cascode bias diode can recharge the reservoir (a time constant of 15 to 20 ns with 60 uA).
