@@ -16,7 +16,7 @@ rtl: build/rtl/band_search.vvp
 test: setup
 	$(PYTHON) -m pytest -q
 
-system: setup rtl
+system: setup rtl layout
 	signoff sim $(CONFIG) system --corner typ
 
 logic:

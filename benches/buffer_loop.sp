@@ -13,28 +13,66 @@ vdd vdd 0 {vdd}
 vring ring_src 0 dc 0.4 ac 1
 rring ring_src ring 2k
 cring ring 0 60f
-xdut ring out vdd 0 sq_outbuf
+xdut ring out 0 0 0 vdd 0 sq_outbuf
 cout out 0 25f
-xload out vdd 0 sq_preload
+xload out 0 vdd 0 sq_preload
 
-* loop copy of sq_outbuf, bias resistor opened for the probe
+* loop copy of sq_outbuf, running, self-bias path opened for the probe
 vring_copy ring_src_copy 0 dc 0.4 ac 1
 rring_copy ring_src_copy ring_copy 2k
 cring_copy ring_copy 0 60f
+* coupling, self-bias and the self-bias switch, broken at mid's end below
 xcc_copy bias_copy ring_copy cap_cmim w={cc_side} l={cc_side}
 xrb_copy rb_copy bias_copy 0 rppd w=0.5u l={rb_len}
+xtn_copy tg_copy wake_copy rb_copy 0 sg13_lv_nmos w=1u l=0.13u
+xtp_copy tg_copy 0 rb_copy vdd sg13_lv_pmos w=2u l=0.13u
+xbc_copy bias_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xwn_copy wake_copy 0 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xwp_copy wake_copy 0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xby_copy rb_copy 0 bias_copy 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* the two inverters
 xmn1_copy mid_copy bias_copy 0 0 sg13_lv_nmos w={wn1} l=0.13u ng=4
 xmp1_copy mid_copy bias_copy vdd vdd sg13_lv_pmos w={wp1} l=0.13u ng=8
 xmn2_copy out_copy mid_copy 0 0 sg13_lv_nmos w={wn2} l=0.13u ng=4
-xmp2_copy out_copy mid_copy vdd vdd sg13_lv_pmos w={wp2} l=0.13u ng=8
+xmp2_copy out_copy mid_copy head_copy vdd sg13_lv_pmos w={wp2} l=0.13u ng=8
+xhd_copy head_copy hold_copy vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16
+xhl_copy out_copy hold_copy 0 0 sg13_lv_nmos w=1u l=0.13u
+
+* hold flip-flop, running, for its loads on out and mid
+xms1_copy hm_copy out_copy ms_copy 0 sg13_lv_nmos w=1u l=0.13u
+xms2_copy ms_copy 0 0 0 sg13_lv_nmos w=1u l=0.13u
+xmp_copy ms_copy 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmf_copy hm_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xmr_copy hm_copy 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmkp_copy hm_copy master_copy mkp_copy vdd sg13_lv_pmos w=0.5u l=0.13u
+xmkq_copy mkp_copy 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmkn_copy hm_copy master_copy mk_copy 0 sg13_lv_nmos w=0.5u l=0.13u
+xmks_copy mk_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xmin_copy master_copy hm_copy 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xmip_copy master_copy hm_copy vdd vdd sg13_lv_pmos w=1u l=0.13u
+xss1_copy hb_copy mid_copy ss1_copy 0 sg13_lv_nmos w=1.5u l=0.13u
+xss2_copy ss1_copy master_copy ss2_copy 0 sg13_lv_nmos w=1.5u l=0.13u
+xss3_copy ss2_copy 0 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xsp1_copy ss1_copy 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsp2_copy ss2_copy 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsf_copy hb_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsr_copy hb_copy 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xskp_copy hb_copy hold_copy skp_copy vdd sg13_lv_pmos w=0.5u l=0.13u
+xskq_copy skp_copy 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xskn_copy hb_copy hold_copy sk_copy 0 sg13_lv_nmos w=0.5u l=0.13u
+xsks_copy sk_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xhn_copy hold_copy hb_copy 0 0 sg13_lv_nmos w=1u l=0.13u
+xhp_copy hold_copy hb_copy vdd vdd sg13_lv_pmos w=4u l=0.13u
+
 cwb_copy bias_copy 0 1f
 cwm_copy mid_copy 0 1f
 cwo_copy out_copy 0 2f
 cout_copy out_copy 0 25f
-xload_copy out_copy vdd 0 sq_preload
+xload_copy out_copy 0 vdd 0 sq_preload
 
-* Tian's injection at the output end of the resistor, exact for any break in a single loop
-vprobe mid_copy rb_copy dc 0 ac 0
+* Tian's injection at mid's end of the self-bias switch, exact for any break in a single loop
+vprobe mid_copy tg_copy dc 0 ac 0
 iprobe 0 mid_copy dc 0 ac 0
 
 .control

@@ -26,14 +26,15 @@ xdrv2 b2 b210_src vdig 0 sg13g2_buf_1
 xdrv1 b1 b210_src vdig 0 sg13g2_buf_1
 xdrv0 b0 b210_src vdig 0 sg13g2_buf_1
 
-xvtoi vring kick vctrl ibias en vdd 0 sq_vtoi
+xvtoi vring kick vctrl ibias en sleep vdd 0 sq_vtoi
 xcore p0 p90 p180 p270 vring kick b0 b1 b2 b3 0 sq_core
 
 * the buffers as the nodes' loads, each output with 25 fF
-xbuf0 p0 clk0 vdd 0 sq_outbuf
-xbuf90 p90 clk90 vdd 0 sq_outbuf
-xbuf180 p180 clk180 vdd 0 sq_outbuf
-xbuf270 p270 clk270 vdd 0 sq_outbuf
+* stop stays low, as the prescaler keeps it while en is high
+xbuf0 p0 clk0 0 sleep kick vdd 0 sq_outbuf
+xbuf90 p90 clk90 0 sleep kick vdd 0 sq_outbuf
+xbuf180 p180 clk180 0 sleep kick vdd 0 sq_outbuf
+xbuf270 p270 clk270 0 sleep kick vdd 0 sq_outbuf
 cl0 clk0 0 25f
 cl90 clk90 0 25f
 cl180 clk180 0 25f

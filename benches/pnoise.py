@@ -152,7 +152,7 @@ set wr_singlescale
 VTOI_DECK = """vtoi noise at the running rail
 .include {header}
 .include {netlist}
-xvtoi vring kick vctrl ibias en vdd 0 sq_vtoi
+xvtoi vring kick vctrl ibias en sleep vdd 0 sq_vtoi
 vdd vdd 0 {vdd}
 ib vdd ibias 20u
 ven en 0 {vdd}
@@ -161,6 +161,7 @@ rctrl vctrl_src vctrl 50 noisy=0
 vrail rail 0 {rail:.6f}
 rsense vring rail {sense} noisy=0
 ckick kick 0 3f
+csleep sleep 0 30f
 vdummy dummy 0 dc 0 ac 1
 rdummy dummy 0 1k noisy=0
 

@@ -29,9 +29,11 @@ cl90 clk90 0 25f
 cl180 clk180 0 25f
 cl270 clk270 0 25f
 
-* band search in Icarus
-aref [clk_ref rst_n en fdiv] [clk_ref_d rst_n_d en_d fdiv_d] to_digital
-asearch [clk_ref_d rst_n_d en_d fdiv_d] [s3_d s2_d s1_d s0_d done_d] search
+* band search in Icarus, never forced
+vforce band_force 0 0
+vband band_in 0 0
+aref [clk_ref rst_n en fdiv band_force band_in band_in band_in band_in] [clk_ref_d rst_n_d en_d fdiv_d force_d in3_d in2_d in1_d in0_d] to_digital
+asearch [clk_ref_d rst_n_d en_d fdiv_d force_d in3_d in2_d in1_d in0_d] [s3_d s2_d s1_d s0_d done_d] search
 aout [s3_d s2_d s1_d s0_d done_d] [s3 s2 s1 s0 done] to_analog
 .model search d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/band_search.vvp"]
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

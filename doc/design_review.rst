@@ -196,3 +196,53 @@ are kept in the same table.
        budget already holds, and the datasheet states the rule.
      - logic bench (cases at the threshold, with their answers stated);
        system bench, capture rows
+   * - DR17
+     - A buffer cannot be held off by one device, because the rppd joins
+       mid to bias. With bias held at vss and mid at vdd it carries about
+       52 uA a buffer, about 209 uA for the four against a 1 uA budget.
+     - blocks the power-down current
+     - A switch (n and p in parallel) on mid's side of the rppd opens while
+       the IP sleeps, and a clamp then holds bias at vss, so the first stage
+       holds mid at vdd and the output low. Restart begins from bias at
+       vss. An n device across the rppd while kick is high puts bias on the
+       first stage's trip point before the ring starts, since the rppd alone
+       needs about 2 ns from vss.
+     - poweroff bench (off current at three corners, planted fault
+       ``sleep_switch``); powerdown bench (restart); startup bench;
+       buffer_loop bench; 30-sample row rerun
+   * - DR18
+     - An asynchronous stop always leaves a runt, since two outputs are
+       high when en falls and the younger rose less than a quarter period
+       earlier.
+     - blocks the stop without runts
+     - Each output is held at its own falling edge by a flip-flop of two
+       latches, the first open while the output is high and the second
+       while it is low, and the hold cuts the output stage's pull-up. fdiv
+       is held the same way first, the four buffers take its hold as their
+       stop, and sleep, which cuts the V-to-I, follows about 6 ns after en
+       falls. The single latch of the plan, open while the output is low,
+       was tried and left runts (see the note on the stop), as did holding
+       the first stage instead of the output stage.
+     - powerdown bench, narrowest pulse and stop time at four phases of en
+       and three corners
+   * - DR19
+     - Cutting the cascode bias in power-down lets vcas drift toward vdd,
+       and 120 uA then needs about 9 ns to bring its reservoir back, so
+       restart from the long-held state takes more than 5 ns.
+     - blocks restart within 5 ns
+     - vcas is held at vss while the IP sleeps, so the cascodes restart
+       fully on and the mirror works as a plain one while vcas rises. The
+       reservoir went from 2.5 pF to 1 pF, because from vss the larger one
+       left the frequency 7% low 5 ns after en. A pull-down on the input
+       branches while kick is high slews the mirror gate from vdd.
+     - powerdown bench, restart from the operating point with en low at
+       three corners; startup bench
+   * - DR20
+     - The leakage budget was said to leave out the mirror's output
+       device. Counted from the kit's device models, an off sg13_lv PMOS
+       at fast leaks about 0.1 nA an um and an NMOS about 17 nA an um, so
+       the NMOS devices that see the supply decide the fast figure.
+     - none once counted
+     - The off current is read from a transient that starts at the
+       converged operating point with en low, with every device in it.
+     - poweroff bench at three corners

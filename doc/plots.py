@@ -72,6 +72,26 @@ def plot_mismatch(runs, output):
     figure.savefig(output, dpi=90)
 
 
+def plot_modes(runs, output):
+    # copy 2 of the powerdown bench: restart at 1 ns, en falls at 7.11 ns
+    folder = runs / "powerdown" / "typ"
+    names = [f"v(c2_{output})" for output in ("0", "90", "180", "270", "fdiv")]
+    time, columns = waveform.load(folder / "powerdown_2.txt", names)
+    figure, axes = plt.subplots(2, 1, figsize=(8, 4.5), sharey=True)
+    for axis, (start, stop, title) in zip(axes, ((0.5, 4.5, "restart, en rises at 1 ns"), (6.5, 10.5, "stop, en falls at 7.11 ns"))):
+        shown = (time >= start * 1e-9) & (time <= stop * 1e-9)
+        for name, label in zip(names, ("clk0", "clk90", "clk180", "clk270", "fdiv")):
+            axis.plot(time[shown] * 1e9, columns[name][shown], label=label, linewidth=0.9, linestyle="--" if label == "fdiv" else "-")
+        axis.set_title(title, fontsize=9)
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+    axes[0].legend(loc="upper right", ncol=5, fontsize=7)
+    axes[1].set_xlabel("time (ns)")
+    figure.suptitle("power-down bench at typical, band 1000, vctrl 0.9 V, extracted core")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def read_model(folder):
     text = (folder / "command.log").read_text()
     values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.MULTILINE))
@@ -113,3 +133,4 @@ plot_bands(arguments.runs, ROOT / "doc" / "img" / "bands.png")
 plot_startup(arguments.runs, ROOT / "doc" / "img" / "startup.png")
 plot_mismatch(arguments.runs, ROOT / "doc" / "img" / "mismatch.png")
 plot_model(arguments.runs, ROOT / "doc" / "img" / "model.png")
+plot_modes(arguments.runs, ROOT / "doc" / "img" / "modes.png")

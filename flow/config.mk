@@ -23,8 +23,11 @@ export SETUP_SLACK_MARGIN = 0.15
 export HOLD_SLACK_MARGIN = 0.05
 
 # floorplan
+# placement density moves the fall counter's setup slack at slow by a few tens
+# of picoseconds either way (-0.027 ns at 0.55, 0.001 ns at 0.6, 0.034 ns at 0.65),
+# so it is set to 0.65
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(WORK_HOME)/tracks.tcl
 export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
 

@@ -17,6 +17,14 @@ set_input_delay -clock clk_ref -min 0.1 $inputs
 set_output_delay -clock clk_ref -max 2.0 $outputs
 set_output_delay -clock clk_ref -min 0.0 $outputs
 
+# band_force and band_in are asynchronous configuration. band_force enters the
+# reset synchroniser, and band_in is taken at any clk_ref edge while forced. both
+# are timed from a clk_ref edge with no external delay, which bounds them to the
+# one period of band_in latency stated in the logic, and get no hold check.
+set configuration [get_ports {band_force band_in*}]
+set_input_delay -clock clk_ref 0.0 $configuration
+set_false_path -hold -from $configuration
+
 # crossings into fdiv
 # window enters through the two-flop synchroniser, and reset_n is released while
 # window is low. both are bounded to one fdiv period and get no hold check.

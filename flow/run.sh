@@ -34,7 +34,7 @@ TCL
 # place and route
 cd "$work"
 make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
-  WORK_HOME="$work" NUM_CORES=2 > "$work/flow.log" 2>&1 ||
+  WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" > "$work/flow.log" 2>&1 ||
   fail "$work/flow.log" "place and route failed"
 cd "$root"
 for file in 6_final.odb 6_final.gds 6_final.v 6_final.spef; do

@@ -8,6 +8,8 @@ module band_search #(
   input  logic       rst_n,
   input  logic       en,
   input  logic       fdiv,
+  input  logic       band_force,
+  input  logic [3:0] band_in,
   output logic [3:0] band,
   output logic       done
 );
@@ -15,6 +17,8 @@ module band_search #(
   logic       reset_request_n;
   logic       reset_meta;
   logic       reset_n;
+  logic       force_meta;
+  logic       forced;
   logic       fdiv_n;
   logic       started;
   logic       window;
@@ -25,16 +29,20 @@ module band_search #(
   logic [6:0] edge_count;
   logic       fast;
 
-  // reset synchroniser, en low holds the search in reset
+  // reset and force synchroniser, en low holds the search in reset
   assign reset_request_n = rst_n & en;
 
   always_ff @(posedge clk_ref or negedge reset_request_n)
     if (!reset_request_n) begin
       reset_meta <= 1'b0;
       reset_n    <= 1'b0;
+      force_meta <= 1'b0;
+      forced     <= 1'b0;
     end else begin
       reset_meta <= 1'b1;
       reset_n    <= reset_meta;
+      force_meta <= band_force;
+      forced     <= force_meta;
     end
 
   // each fdiv edge has its own window synchroniser, so the two windows are
@@ -63,7 +71,13 @@ module band_search #(
   assign edge_count = rise_count + fall_count;
   assign fast       = edge_count >= 7'(THRESHOLD);
 
-  // successive approximation
+  // successive approximation, or band_in while forced. a change of band_force
+  // takes effect at the third clk_ref edge after it. a rise loads band_in and
+  // raises done, and a fall restarts the search on band 1000 as a reset release
+  // does, with done 21 periods after forced falls. while forced, band follows
+  // band_in at the next clk_ref edge. band_in has no synchroniser because it is
+  // meant to be set before band_force rises, so a change that lands on a clk_ref
+  // edge can show a mix of old and new bits for one reference period.
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       started <= 1'b0;
@@ -72,9 +86,18 @@ module band_search #(
       trial   <= 4'b1000;
       band    <= 4'b1000;
       done    <= 1'b0;
+    end else if (forced) begin
+      started <= 1'b0;
+      window  <= 1'b0;
+      period  <= '0;
+      trial   <= 4'b1000;
+      band    <= band_in;
+      done    <= 1'b1;
     end else if (!started) begin
       started <= 1'b1;
       window  <= 1'b1;
+      band    <= 4'b1000;
+      done    <= 1'b0;
     end else if (!done) begin
       if (period == 3'(WINDOW_PERIODS)) begin
         period <= '0;

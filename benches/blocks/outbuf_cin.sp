@@ -10,15 +10,15 @@ vdd vdd 0 {vdd}
 
 * small signal, ring node held at its mean level
 vring_ac ring_ac 0 dc 0.4 ac 1
-xbuf_ac ring_ac out_ac vdd 0 sq_outbuf
+xbuf_ac ring_ac out_ac 0 0 0 vdd 0 sq_outbuf
 cout_ac out_ac 0 25f
-xload_ac out_ac vdd 0 sq_preload
+xload_ac out_ac 0 vdd 0 sq_preload
 
 * large signal, the ring node forced through 0.8 V edges of 50 ps at 2.0 GHz
 vring_edge ring_edge 0 pulse(0 0.8 0.2n 50p 50p 200p 500p)
-xbuf_edge ring_edge out_edge vdd 0 sq_outbuf
+xbuf_edge ring_edge out_edge 0 0 0 vdd 0 sq_outbuf
 cout_edge out_edge 0 25f
-xload_edge out_edge vdd 0 sq_preload
+xload_edge out_edge 0 vdd 0 sq_preload
 
 .control
 ac lin 1 2e9 2e9

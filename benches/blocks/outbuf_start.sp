@@ -14,17 +14,17 @@ vsrc_quiet src_quiet 0 0
 rsrc_quiet src_quiet ring_quiet 1k
 cring_quiet ring_quiet 0 20f
 vdd_quiet vdd_quiet 0 {vdd}
-xbuf_quiet ring_quiet out_quiet vdd_quiet 0 sq_outbuf
+xbuf_quiet ring_quiet out_quiet 0 0 0 vdd_quiet 0 sq_outbuf
 cout_quiet out_quiet 0 25f
-xload_quiet out_quiet vdd 0 sq_preload
+xload_quiet out_quiet 0 vdd 0 sq_preload
 
 * ring node swinging 0.8 V from 0.2 ns
 vsrc_run src_run 0 pulse(0 0.8 0.2n {edge} {edge} {0.5/freq-edge} {1/freq})
 rsrc_run src_run ring_run 1k
 cring_run ring_run 0 20f
-xbuf_run ring_run out_run vdd 0 sq_outbuf
+xbuf_run ring_run out_run 0 0 0 vdd 0 sq_outbuf
 cout_run out_run 0 25f
-xload_run out_run vdd 0 sq_preload
+xload_run out_run 0 vdd 0 sq_preload
 
 * every node at vss with the supply already on
 .ic v(ring_quiet)=0 v(xbuf_quiet.bias)=0 v(xbuf_quiet.mid)=0 v(out_quiet)=0

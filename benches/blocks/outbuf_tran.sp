@@ -19,13 +19,13 @@ cring_lo ring_lo 0 20f
 
 * each buffer on its own supply for its current
 vdd_hi vdd_hi 0 {vdd}
-xbuf_hi ring_hi out_hi vdd_hi 0 sq_outbuf
+xbuf_hi ring_hi out_hi 0 0 0 vdd_hi 0 sq_outbuf
 cout_hi out_hi 0 25f
-xload_hi out_hi vdd 0 sq_preload
+xload_hi out_hi 0 vdd 0 sq_preload
 vdd_lo vdd_lo 0 {vdd}
-xbuf_lo ring_lo out_lo vdd_lo 0 sq_outbuf
+xbuf_lo ring_lo out_lo 0 0 0 vdd_lo 0 sq_outbuf
 cout_lo out_lo 0 25f
-xload_lo out_lo vdd 0 sq_preload
+xload_lo out_lo 0 vdd 0 sq_preload
 
 .control
 tran 1p 10n

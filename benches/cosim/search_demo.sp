@@ -21,9 +21,11 @@ aprescale2 en_d half_d null null quarter_d null toggle
 afdiv [quarter_d] [fdiv] to_analog
 cfdiv fdiv 0 5f
 
-* search logic
-ain [clk_ref rst_n en fdiv] [clk_ref_d rst_n_d en_d fdiv_d] to_digital
-asearch [clk_ref_d rst_n_d en_d fdiv_d] [band3_d band2_d band1_d band0_d done_d] search
+* search logic, never forced
+vforce band_force 0 0
+vband band_in 0 0
+ain [clk_ref rst_n en fdiv band_force band_in band_in band_in band_in] [clk_ref_d rst_n_d en_d fdiv_d force_d in3_d in2_d in1_d in0_d] to_digital
+asearch [clk_ref_d rst_n_d en_d fdiv_d force_d in3_d in2_d in1_d in0_d] [band3_d band2_d band1_d band0_d done_d] search
 aout [band3_d band2_d band1_d band0_d done_d] [band3 band2 band1 band0 done] to_analog
 
 * ngspice lowercases model cards, so the .vvp path stays relative and the run

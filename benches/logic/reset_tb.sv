@@ -5,6 +5,10 @@ module reset_case #(
   parameter int  SOURCE = 0,
   parameter real EN_RISE_NS = 0.0,
   parameter bit  RESET_UNKNOWN = 0,
+  parameter bit  FORCE_UNKNOWN = 0,
+  parameter real FORCE_RISE_NS = 0.0,
+  parameter real FORCE_FALL_NS = 0.0,
+  parameter int  BAND_IN = 0,
   parameter real FALL_NS = 3.0,
   parameter real RELEASE_NS = 203.0,
   parameter real END_NS = 700.0
@@ -22,6 +26,8 @@ module reset_case #(
   logic       clk_ref = 1'b0;
   logic       rst_n = RESET_UNKNOWN ? 1'bx : 1'b1;
   logic       en = EN_RISE_NS <= 0.0;
+  logic       band_force = FORCE_UNKNOWN ? 1'bx : 1'b0;
+  logic [3:0] band_in = (BAND_IN < 0) ? 4'bxxxx : 4'(BAND_IN);
   logic       free_clock = 1'b0;
   logic       ring_fdiv;
   logic       fdiv;
@@ -34,12 +40,14 @@ module reset_case #(
   assign fdiv = (SOURCE == 1) ? ring_fdiv : (SOURCE == 2) ? free_clock : 1'b0;
 
   band_search search (
-    .clk_ref (clk_ref),
-    .rst_n   (rst_n),
-    .en      (en),
-    .fdiv    (fdiv),
-    .band    (band),
-    .done    (done)
+    .clk_ref    (clk_ref),
+    .rst_n      (rst_n),
+    .en         (en),
+    .fdiv       (fdiv),
+    .band_force (band_force),
+    .band_in    (band_in),
+    .band       (band),
+    .done       (done)
   );
 
   sq_ring_model ring (
@@ -69,8 +77,31 @@ module reset_case #(
         #(EN_RISE_NS) en = 1'b1;
       #(FALL_NS) rst_n = 1'b0;
       #(RELEASE_NS) rst_n = 1'b1;
+      if (FORCE_UNKNOWN)
+        #(FALL_NS) band_force = 1'b0;
+      if (FORCE_RISE_NS > 0.0)
+        #(FORCE_RISE_NS) band_force = 1'b1;
+      if (FORCE_FALL_NS > 0.0)
+        #(FORCE_FALL_NS) band_force = 1'b0;
     join
   end
+
+  function string force_text();
+    string text;
+    if (FORCE_UNKNOWN)
+      text = "band_force unknown until rst_n falls, then low";
+    else if (FORCE_RISE_NS > 0.0)
+      text = $sformatf("band_force high from %.1f ns", FORCE_RISE_NS);
+    else
+      text = "band_force low";
+    if (FORCE_FALL_NS > 0.0)
+      text = {text, $sformatf(" to %.1f ns", FORCE_FALL_NS)};
+    if (BAND_IN < 0)
+      text = {text, ", band_in unknown"};
+    else
+      text = {text, $sformatf(", band_in %0d", BAND_IN)};
+    return text;
+  endfunction
 
   function string source_name();
     case (SOURCE)
@@ -122,8 +153,8 @@ module reset_case #(
       start = "unknown";
     else
       start = "high";
-    $display("# reset case %0d: %s, en high from %.1f ns, rst_n %0s then low %.1f to %.1f ns, %0d of %0d clk_ref edges and %0d output changes sampled to %.0f ns, %0d unknown",
-             INDEX, source_name(), EN_RISE_NS, start, FALL_NS, RELEASE_NS,
+    $display("# reset case %0d: %s, en high from %.1f ns, rst_n %0s then low %.1f to %.1f ns, %s, %0d of %0d clk_ref edges and %0d output changes sampled to %.0f ns, %0d unknown",
+             INDEX, source_name(), EN_RISE_NS, start, FALL_NS, RELEASE_NS, force_text(),
              edge_samples, planned_edges, samples - edge_samples, END_NS, unknowns);
   end
 
@@ -131,7 +162,7 @@ endmodule
 
 module reset_tb;
 
-  localparam int CASES = 8;
+  localparam int CASES = 14;
   localparam real END_NS = 700.0;
 
   logic [CASES-1:0] finished;
@@ -158,6 +189,27 @@ module reset_tb;
     ring_unknown_reset (.finished(finished[6]), .samples(samples[6]), .unknowns(unknowns[6]));
   reset_case #(.INDEX(7), .SOURCE(2), .RESET_UNKNOWN(1), .FALL_NS(2.9), .RELEASE_NS(211.8), .END_NS(END_NS))
     free_unknown_reset (.finished(finished[7]), .samples(samples[7]), .unknowns(unknowns[7]));
+
+  // band_force high through reset and release
+  reset_case #(.INDEX(8), .SOURCE(0), .FALL_NS(3.1), .RELEASE_NS(204.7), .END_NS(END_NS), .FORCE_RISE_NS(1.6), .BAND_IN(5))
+    stopped_forced (.finished(finished[8]), .samples(samples[8]), .unknowns(unknowns[8]));
+  reset_case #(.INDEX(9), .SOURCE(1), .FALL_NS(2.6), .RELEASE_NS(206.3), .END_NS(END_NS), .FORCE_RISE_NS(0.8), .BAND_IN(10))
+    ring_forced (.finished(finished[9]), .samples(samples[9]), .unknowns(unknowns[9]));
+  reset_case #(.INDEX(10), .SOURCE(2), .EN_RISE_NS(93.2), .FALL_NS(3.8), .RELEASE_NS(201.4), .END_NS(END_NS),
+               .FORCE_RISE_NS(1.2), .BAND_IN(15))
+    free_late_enable_forced (.finished(finished[10]), .samples(samples[10]), .unknowns(unknowns[10]));
+
+  // band_force raised during the search and dropped again, and raised after done
+  reset_case #(.INDEX(11), .SOURCE(1), .FALL_NS(3.3), .RELEASE_NS(208.4), .END_NS(END_NS),
+               .FORCE_RISE_NS(287.6), .FORCE_FALL_NS(451.3), .BAND_IN(3))
+    ring_force_pulse (.finished(finished[11]), .samples(samples[11]), .unknowns(unknowns[11]));
+  reset_case #(.INDEX(12), .SOURCE(2), .FALL_NS(2.4), .RELEASE_NS(199.9), .END_NS(END_NS),
+               .FORCE_RISE_NS(463.7), .BAND_IN(12))
+    free_force_after_done (.finished(finished[12]), .samples(samples[12]), .unknowns(unknowns[12]));
+
+  // band_force unknown until rst_n falls, and band_in unknown while band_force is low
+  reset_case #(.INDEX(13), .SOURCE(1), .FORCE_UNKNOWN(1), .FALL_NS(3.5), .RELEASE_NS(203.8), .END_NS(END_NS), .BAND_IN(-1))
+    ring_unknown_force (.finished(finished[13]), .samples(samples[13]), .unknowns(unknowns[13]));
 
   // summary
   initial begin

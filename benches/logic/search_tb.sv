@@ -71,6 +71,14 @@ module search_case #(
   parameter real EN_RAISE_NS = 0.0,
   parameter real RST_DROP_NS = 0.0,
   parameter real RST_RAISE_NS = 0.0,
+  parameter real FORCE_RISE_NS = 0.0,
+  parameter real FORCE_FALL_NS = 0.0,
+  parameter int  BAND_IN = 0,
+  parameter real BAND_IN_NEXT_NS = 0.0,
+  parameter int  BAND_IN_NEXT = 0,
+  parameter real BAND_IN_LAST_NS = 0.0,
+  parameter int  BAND_IN_LAST = 0,
+  parameter int  FORCE_BIT = -1,
   parameter int  STATED_BAND = -1
 ) (
   output logic       finished,
@@ -97,18 +105,22 @@ module search_case #(
   logic       rst_n;
   logic       en;
   logic       fdiv;
+  logic       band_force;
+  logic [3:0] band_in;
   logic [3:0] band;
   logic       done;
   real        vctrl = 0.7;
   real        freq_ghz;
 
   band_search search (
-    .clk_ref (clk_ref),
-    .rst_n   (rst_n),
-    .en      (en),
-    .fdiv    (fdiv),
-    .band    (band),
-    .done    (done)
+    .clk_ref    (clk_ref),
+    .rst_n      (rst_n),
+    .en         (en),
+    .fdiv       (fdiv),
+    .band_force (band_force),
+    .band_in    (band_in),
+    .band       (band),
+    .done       (done)
   );
 
   sq_ring_model #(
@@ -138,6 +150,8 @@ module search_case #(
   initial begin
     rst_n = 1'b0;
     en = 1'b0;
+    band_force = 1'b0;
+    band_in = 4'(BAND_IN);
     fork
       #(EN_RISE_NS) en = 1'b1;
       #(RST_RISE_NS) rst_n = 1'b1;
@@ -148,6 +162,16 @@ module search_case #(
       if (RST_DROP_NS > 0.0) begin
         #(RST_DROP_NS) rst_n = 1'b0;
         #(RST_RAISE_NS - RST_DROP_NS) rst_n = 1'b1;
+      end
+      if (FORCE_RISE_NS > 0.0) begin
+        #(FORCE_RISE_NS) band_force = 1'b1;
+        if (FORCE_FALL_NS > 0.0)
+          #(FORCE_FALL_NS - FORCE_RISE_NS) band_force = 1'b0;
+      end
+      if (BAND_IN_NEXT_NS > 0.0) begin
+        #(BAND_IN_NEXT_NS) band_in = 4'(BAND_IN_NEXT);
+        if (BAND_IN_LAST_NS > 0.0)
+          #(BAND_IN_LAST_NS - BAND_IN_NEXT_NS) band_in = 4'(BAND_IN_LAST);
       end
     join
   end
@@ -176,7 +200,7 @@ module search_case #(
   real  fdiv_edges[$];
   real  band_changes[$];
   real  done_rises[$];
-  real  request_falls[$];
+  real  interruptions[$];
   logic fdiv_last = 1'bx;
 
   always @(fdiv) begin
@@ -225,41 +249,98 @@ module search_case #(
 
   // expected search
   wire        request = rst_n & en;
+  wire        search_request = request & ~band_force;
+  wire        force_request = request & band_force;
   logic [3:0] expected_band = 4'b1000;
   logic       expected_done = 1'b0;
   logic [3:0] kept;
+  bit         starting = 0;
+  bit         applying = 0;
+  bit         forcing = 0;
   bit         searching = 0;
   int         release_edge;
+  int         force_edge;
+  int         forced_bit = -1;
   int         step;
   int         counts[4];
+  int         answers[$];
   string      count_text = "";
   real        done_due_ns;
   real        expected_done_rises[$];
+  real        search_ends[$];
 
-  // the synchroniser releases at the second clk_ref edge after the request, and the
-  // first window opens one edge later
-  always @(posedge request) begin
+  function void check_phase(input string name);
     int first;
     first = next_edge($realtime);
     if (edge_ns(first) - $realtime < 0.5 || (first > 0 && $realtime - edge_ns(first - 1) < 0.5))
-      report("request within 0.5 ns of a clk_ref edge");
-    release_edge = first + 1;
+      report($sformatf("%s within 0.5 ns of a clk_ref edge", name));
+  endfunction
+
+  // The synchroniser releases at the second clk_ref edge after the request, and the
+  // first window opens one edge later. A fall of band_force releases the search in the
+  // same way, and a rise takes effect one edge after the synchroniser.
+  always @(posedge search_request) begin
+    check_phase("request");
+    if (applying)
+      report("band_force shorter than its synchroniser");
+    release_edge = next_edge($realtime) + 1;
     done_due_ns = edge_ns(release_edge + 1 + 4 * BIT_PERIODS);
-    kept = 4'b0000;
-    step = 0;
-    searching = 1;
+    starting = 1;
   end
+
+  always @(posedge force_request) begin
+    check_phase("forced request");
+    force_edge = next_edge($realtime) + 2;
+    applying = 1;
+  end
+
+  always @(band_in)
+    if ($realtime > 0.0)
+      check_phase("band_in change");
 
   always @(negedge request)
     if ($realtime > 0.0) begin
-      request_falls.push_back($realtime);
+      interruptions.push_back($realtime);
+      starting = 0;
+      applying = 0;
+      forcing = 0;
       searching = 0;
       expected_band = 4'b1000;
       expected_done = 1'b0;
     end
 
-  always @(posedge clk_ref)
-    if (searching && edge_number($realtime) == release_edge + 1 + BIT_PERIODS * (step + 1)) begin
+  // a force and a start on the same edge leave the search forced
+  always @(posedge clk_ref) begin
+    int number;
+    number = edge_number($realtime);
+
+    if (starting && number == release_edge + 1) begin
+      starting = 0;
+      forcing = 0;
+      searching = 1;
+      kept = 4'b0000;
+      step = 0;
+      expected_band = 4'b1000;
+      expected_done = 1'b0;
+    end
+
+    if (applying && number == force_edge) begin
+      applying = 0;
+      forcing = 1;
+      if (searching && forced_bit < 0)
+        forced_bit = 3 - step;
+      searching = 0;
+      interruptions.push_back($realtime);
+    end
+
+    if (forcing) begin
+      if (!expected_done)
+        expected_done_rises.push_back($realtime);
+      expected_band = band_in;
+      expected_done = 1'b1;
+    end
+
+    if (searching && number == release_edge + 1 + BIT_PERIODS * (step + 1)) begin
       real open_ns;
       logic [3:0] trial;
       open_ns = $realtime - BIT_PERIODS * PERIOD_NS;
@@ -274,10 +355,13 @@ module search_case #(
         expected_band = kept;
         expected_done = 1'b1;
         expected_done_rises.push_back(done_due_ns);
+        search_ends.push_back(done_due_ns);
+        answers.push_back(kept);
         count_text = $sformatf("%0d %0d %0d %0d", counts[0], counts[1], counts[2], counts[3]);
         searching = 0;
       end
     end
+  end
 
   // outputs at mid period
   bit strayed = 0;
@@ -304,6 +388,14 @@ module search_case #(
       text = {text, $sformatf(", en low %.1f to %.1f ns", EN_DROP_NS, EN_RAISE_NS)};
     if (RST_DROP_NS > 0.0)
       text = {text, $sformatf(", rst_n low %.1f to %.1f ns", RST_DROP_NS, RST_RAISE_NS)};
+    if (FORCE_RISE_NS > 0.0)
+      text = {text, $sformatf(", band_force %.1f to %.1f ns", FORCE_RISE_NS, FORCE_FALL_NS)};
+    if (FORCE_RISE_NS > 0.0 || BAND_IN_NEXT_NS > 0.0)
+      text = {text, $sformatf(", band_in %0d", BAND_IN)};
+    if (BAND_IN_NEXT_NS > 0.0)
+      text = {text, $sformatf(", %0d at %.1f ns", BAND_IN_NEXT, BAND_IN_NEXT_NS)};
+    if (BAND_IN_LAST_NS > 0.0)
+      text = {text, $sformatf(", %0d at %.1f ns", BAND_IN_LAST, BAND_IN_LAST_NS)};
     return text;
   endfunction
 
@@ -318,11 +410,19 @@ module search_case #(
     answer = 4'bxxxx;
     #(END_NS);
 
-    if (searching)
+    if (searching || starting)
       report("search still running");
-    if (STATED_BAND >= 0 && kept != STATED_BAND)
-      report($sformatf("count rule gives band %0d where the case states %0d", kept, STATED_BAND));
-    if (expected_done_rises.size() == 0)
+    if (STATED_BAND >= 0)
+      foreach (answers[j])
+        if (answers[j] != STATED_BAND)
+          report($sformatf("count rule gives band %0d where the case states %0d", answers[j], STATED_BAND));
+    if (FORCE_RISE_NS > 0.0)
+      foreach (answers[j])
+        if (answers[j] != answers[0])
+          report($sformatf("search %0d ends on band %0d, the first on %0d", j + 1, answers[j], answers[0]));
+    if (FORCE_BIT >= 0 && forced_bit != FORCE_BIT)
+      report($sformatf("band_force ended bit %0d where the case states bit %0d", forced_bit, FORCE_BIT));
+    if (search_ends.size() == 0)
       report("no search completed");
     if (done_rises.size() != expected_done_rises.size())
       report($sformatf("done rose %0d times, expected %0d", done_rises.size(), expected_done_rises.size()));
@@ -331,17 +431,17 @@ module search_case #(
         if (distance(done_rises[j], expected_done_rises[j]) > GUARD_NS)
           report($sformatf("done rose at %.3f ns, expected %.3f ns", done_rises[j], expected_done_rises[j]));
 
-    // band held from done to the next request fall
-    foreach (expected_done_rises[j]) begin
+    // band held from the end of a search to the next request fall or force
+    foreach (search_ends[j]) begin
       hold_end_ns = END_NS;
-      foreach (request_falls[n])
-        if (request_falls[n] > expected_done_rises[j] && request_falls[n] < hold_end_ns)
-          hold_end_ns = request_falls[n];
+      foreach (interruptions[n])
+        if (interruptions[n] > search_ends[j] && interruptions[n] < hold_end_ns)
+          hold_end_ns = interruptions[n];
       foreach (band_changes[n])
-        if (band_changes[n] > expected_done_rises[j] + GUARD_NS && band_changes[n] < hold_end_ns - GUARD_NS)
+        if (band_changes[n] > search_ends[j] + GUARD_NS && band_changes[n] < hold_end_ns - GUARD_NS)
           report($sformatf("band changed at %.3f ns after done", band_changes[n]));
     end
-    if (expected_done_rises.size() > 0 && END_NS - expected_done_rises[$] < HOLD_PERIODS * PERIOD_NS)
+    if (search_ends.size() > 0 && END_NS - search_ends[$] < HOLD_PERIODS * PERIOD_NS)
       report("band held for too short a time");
 
     if (errors == 0)
@@ -376,7 +476,7 @@ module search_tb;
   localparam int SETS = 3;
   localparam int STEPS = 5;
   localparam int GRID = SETS * 16 * STEPS;
-  localparam int EXTRA = 20;
+  localparam int EXTRA = 33;
   localparam int CASES = GRID + EXTRA;
 
   logic [CASES-1:0] finished;
@@ -476,6 +576,69 @@ module search_tb;
   search_case #(.INDEX(GRID + 19), .SET(2), .BAND(10), .GHZ(2.00), .PHASE_NS(3.585), .EN_RISE_NS(11.6), .RST_RISE_NS(31.2),
                 .RST_DROP_NS(126.4), .RST_RAISE_NS(139.7))
     reset_pulse (.finished(finished[GRID + 19]), .failed(failed[GRID + 19]), .answer(answer[GRID + 19]));
+
+  // Forced cases end on a fresh search after band_force falls. It must end on the band
+  // stated for the case, which is the grid's answer for the same ring, and on the band
+  // of the search before the force where one completes.
+
+  // band_force high before en and rst_n rise
+  search_case #(.INDEX(GRID + 20), .SET(1), .BAND(6), .GHZ(2.025), .PHASE_NS(4.218), .EN_RISE_NS(13.7), .RST_RISE_NS(36.4),
+                .FORCE_RISE_NS(2.0), .FORCE_FALL_NS(402.3), .BAND_IN(11), .STATED_BAND(6))
+    forced_before_reset (.finished(finished[GRID + 20]), .failed(failed[GRID + 20]), .answer(answer[GRID + 20]));
+
+  // band_force rising during bit 3, bit 2, bit 1 and bit 0
+  search_case #(.INDEX(GRID + 21), .SET(0), .BAND(11), .GHZ(2.025), .PHASE_NS(6.3), .EN_RISE_NS(15.1), .RST_RISE_NS(37.2),
+                .FORCE_RISE_NS(71.9), .FORCE_FALL_NS(352.6), .BAND_IN(4), .FORCE_BIT(3), .STATED_BAND(11))
+    force_bit3 (.finished(finished[GRID + 21]), .failed(failed[GRID + 21]), .answer(answer[GRID + 21]));
+  search_case #(.INDEX(GRID + 22), .SET(1), .BAND(3), .GHZ(2.025), .PHASE_NS(2.871), .EN_RISE_NS(18.4), .RST_RISE_NS(40.6),
+                .FORCE_RISE_NS(118.4), .FORCE_FALL_NS(377.0), .BAND_IN(9), .FORCE_BIT(2), .STATED_BAND(3))
+    force_bit2 (.finished(finished[GRID + 22]), .failed(failed[GRID + 22]), .answer(answer[GRID + 22]));
+  search_case #(.INDEX(GRID + 23), .SET(0), .BAND(5), .GHZ(2.025), .PHASE_NS(8.642), .EN_RISE_NS(12.9), .RST_RISE_NS(33.8),
+                .FORCE_RISE_NS(163.5), .FORCE_FALL_NS(421.7), .BAND_IN(15), .FORCE_BIT(1), .STATED_BAND(5))
+    force_bit1 (.finished(finished[GRID + 23]), .failed(failed[GRID + 23]), .answer(answer[GRID + 23]));
+  search_case #(.INDEX(GRID + 24), .SET(0), .BAND(13), .GHZ(2.025), .PHASE_NS(1.517), .EN_RISE_NS(16.6), .RST_RISE_NS(39.3),
+                .FORCE_RISE_NS(226.2), .FORCE_FALL_NS(468.8), .BAND_IN(0), .FORCE_BIT(0), .STATED_BAND(13))
+    force_bit0 (.finished(finished[GRID + 24]), .failed(failed[GRID + 24]), .answer(answer[GRID + 24]));
+
+  // band_force after done, from a slow, the fastest and the slowest band, so the
+  // first window of the fresh search opens on different ring rates
+  search_case #(.INDEX(GRID + 25), .SET(1), .BAND(3), .GHZ(2.025), .PHASE_NS(5.555), .EN_RISE_NS(14.3), .RST_RISE_NS(38.9),
+                .FORCE_RISE_NS(402.6), .FORCE_FALL_NS(611.4), .BAND_IN(12), .STATED_BAND(3))
+    force_after_done (.finished(finished[GRID + 25]), .failed(failed[GRID + 25]), .answer(answer[GRID + 25]));
+  search_case #(.INDEX(GRID + 26), .SET(0), .BAND(5), .GHZ(2.025), .PHASE_NS(9.05), .EN_RISE_NS(13.3), .RST_RISE_NS(31.7),
+                .FORCE_RISE_NS(322.4), .FORCE_FALL_NS(516.9), .BAND_IN(0), .STATED_BAND(5))
+    release_from_fastest (.finished(finished[GRID + 26]), .failed(failed[GRID + 26]), .answer(answer[GRID + 26]));
+  search_case #(.INDEX(GRID + 27), .SET(1), .BAND(3), .GHZ(2.025), .PHASE_NS(2.3), .EN_RISE_NS(19.9), .RST_RISE_NS(41.1),
+                .FORCE_RISE_NS(297.6), .FORCE_FALL_NS(548.2), .BAND_IN(15), .STATED_BAND(3))
+    release_from_slowest (.finished(finished[GRID + 27]), .failed(failed[GRID + 27]), .answer(answer[GRID + 27]));
+
+  // band_in changed twice while forced, and twice during a search that is not forced
+  search_case #(.INDEX(GRID + 28), .SET(0), .BAND(9), .GHZ(2.025), .PHASE_NS(3.9), .EN_RISE_NS(17.2), .RST_RISE_NS(38.8),
+                .FORCE_RISE_NS(151.3), .FORCE_FALL_NS(455.9), .BAND_IN(3), .BAND_IN_NEXT_NS(247.7), .BAND_IN_NEXT(12),
+                .BAND_IN_LAST_NS(318.2), .BAND_IN_LAST(0), .STATED_BAND(9))
+    band_in_forced (.finished(finished[GRID + 28]), .failed(failed[GRID + 28]), .answer(answer[GRID + 28]));
+  search_case #(.INDEX(GRID + 29), .SET(1), .BAND(6), .GHZ(2.025), .PHASE_NS(7.2), .EN_RISE_NS(11.4), .RST_RISE_NS(34.7),
+                .BAND_IN(15), .BAND_IN_NEXT_NS(133.3), .BAND_IN_NEXT(0), .BAND_IN_LAST_NS(201.4), .BAND_IN_LAST(9),
+                .STATED_BAND(6))
+    band_in_unforced (.finished(finished[GRID + 29]), .failed(failed[GRID + 29]), .answer(answer[GRID + 29]));
+
+  // en low while forced, then raised while still forced
+  search_case #(.INDEX(GRID + 30), .SET(0), .BAND(11), .GHZ(2.025), .PHASE_NS(5.0), .EN_RISE_NS(14.2), .RST_RISE_NS(36.9),
+                .EN_DROP_NS(251.7), .EN_RAISE_NS(309.4), .FORCE_RISE_NS(148.3), .FORCE_FALL_NS(412.8), .BAND_IN(7),
+                .STATED_BAND(11))
+    enable_low_forced (.finished(finished[GRID + 30]), .failed(failed[GRID + 30]), .answer(answer[GRID + 30]));
+
+  // rst_n pulsed low while forced
+  search_case #(.INDEX(GRID + 31), .SET(1), .BAND(6), .GHZ(2.025), .PHASE_NS(6.75), .EN_RISE_NS(12.4), .RST_RISE_NS(35.5),
+                .RST_DROP_NS(203.3), .RST_RAISE_NS(214.1), .FORCE_RISE_NS(120.6), .FORCE_FALL_NS(340.2), .BAND_IN(13),
+                .STATED_BAND(6))
+    reset_pulse_forced (.finished(finished[GRID + 31]), .failed(failed[GRID + 31]), .answer(answer[GRID + 31]));
+
+  // band_force falls while en is low, so en starts the search
+  search_case #(.INDEX(GRID + 32), .SET(0), .BAND(13), .GHZ(2.025), .PHASE_NS(3.1), .EN_RISE_NS(15.8), .RST_RISE_NS(38.1),
+                .EN_DROP_NS(180.2), .EN_RAISE_NS(287.6), .FORCE_RISE_NS(98.7), .FORCE_FALL_NS(221.4), .BAND_IN(2),
+                .STATED_BAND(13))
+    release_enable_low (.finished(finished[GRID + 32]), .failed(failed[GRID + 32]), .answer(answer[GRID + 32]));
 
   // summary
   initial begin

@@ -12,12 +12,14 @@ module model_search_tb;
   real        freq_ghz;
 
   band_search search (
-    .clk_ref (clk_ref),
-    .rst_n   (rst_n),
-    .en      (en),
-    .fdiv    (fdiv),
-    .band    (band),
-    .done    (done)
+    .clk_ref    (clk_ref),
+    .rst_n      (rst_n),
+    .en         (en),
+    .fdiv       (fdiv),
+    .band_force (1'b0),
+    .band_in    (4'b0000),
+    .band       (band),
+    .done       (done)
   );
 
   sq_ring_model #(

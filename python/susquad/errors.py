@@ -19,3 +19,7 @@ class SettleError(MeasurementError):
 
 class BandTableError(MeasurementError):
     pass
+
+
+class StopError(MeasurementError):
+    pass

@@ -1,0 +1,83 @@
+susquad power-down: held state, restart, and the stop at four phases of en
+.include ../spice/susquad.spice
+.param vdd=1.2
+
+* four copies start from the operating point with en low, the long-held
+* state, come up at 1 ns and go down again 0.61 ns apart, which puts the stop
+* at four phases of clk0 and of fdiv
+.param trise=1n tfall=6.5n tstep=0.61n
+
+* supplies
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
+vdd3 vdd3 0 {vdd}
+vdd4 vdd4 0 {vdd}
+vdig vdig 0 {vdd}
+vbias vbias 0 {vdd}
+
+* bias currents, still driven while en is low
+ib1 vbias ibias1 20u
+ib2 vbias ibias2 20u
+ib3 vbias ibias3 20u
+ib4 vbias ibias4 20u
+
+* en through 50 ohm with 100 ps edges
+ven1 en1_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall} {vdd} {tfall+100p} 0)
+ven2 en2_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall+1*tstep} {vdd} {tfall+1*tstep+100p} 0)
+ven3 en3_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall+2*tstep} {vdd} {tfall+2*tstep+100p} 0)
+ven4 en4_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall+3*tstep} {vdd} {tfall+3*tstep+100p} 0)
+ren1 en1_src en1 50
+ren2 en2_src en2 50
+ren3 en3_src en3 50
+ren4 en4_src en4 50
+
+* vctrl at 0.9 V, where the tuning branch would draw most
+vctrl vctrl_src 0 0.9
+rctrl vctrl_src vctrl 50
+
+* band 1000 from dc through the kit buffer
+vb3 b3_src 0 {vdd}
+vb0 b210_src 0 0
+xbuf3 b3 b3_src vdig 0 sg13g2_buf_1
+xbuf2 b2 b210_src vdig 0 sg13g2_buf_1
+xbuf1 b1 b210_src vdig 0 sg13g2_buf_1
+xbuf0 b0 b210_src vdig 0 sg13g2_buf_1
+
+* the copies, 25 fF on each phase and two synchroniser clock pins on fdiv
+xip1 c1_0 c1_90 c1_180 c1_270 c1_fdiv vctrl ibias1 en1 b0 b1 b2 b3 vdd1 0 susquad
+cl1_0 c1_0 0 25f
+cl1_90 c1_90 0 25f
+cl1_180 c1_180 0 25f
+cl1_270 c1_270 0 25f
+cl1_fdiv c1_fdiv 0 3f
+xip2 c2_0 c2_90 c2_180 c2_270 c2_fdiv vctrl ibias2 en2 b0 b1 b2 b3 vdd2 0 susquad
+cl2_0 c2_0 0 25f
+cl2_90 c2_90 0 25f
+cl2_180 c2_180 0 25f
+cl2_270 c2_270 0 25f
+cl2_fdiv c2_fdiv 0 3f
+xip3 c3_0 c3_90 c3_180 c3_270 c3_fdiv vctrl ibias3 en3 b0 b1 b2 b3 vdd3 0 susquad
+cl3_0 c3_0 0 25f
+cl3_90 c3_90 0 25f
+cl3_180 c3_180 0 25f
+cl3_270 c3_270 0 25f
+cl3_fdiv c3_fdiv 0 3f
+xip4 c4_0 c4_90 c4_180 c4_270 c4_fdiv vctrl ibias4 en4 b0 b1 b2 b3 vdd4 0 susquad
+cl4_0 c4_0 0 25f
+cl4_90 c4_90 0 25f
+cl4_180 c4_180 0 25f
+cl4_270 c4_270 0 25f
+cl4_fdiv c4_fdiv 0 3f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 2p 16n
+
+wrdata powerdown_1.txt v(c1_0) v(c1_90) v(c1_180) v(c1_270) v(c1_fdiv)
+wrdata powerdown_2.txt v(c2_0) v(c2_90) v(c2_180) v(c2_270) v(c2_fdiv)
+wrdata powerdown_3.txt v(c3_0) v(c3_90) v(c3_180) v(c3_270) v(c3_fdiv)
+wrdata powerdown_4.txt v(c4_0) v(c4_90) v(c4_180) v(c4_270) v(c4_fdiv)
+.endc
+.end

@@ -1,6 +1,6 @@
 # Susquad
 
-Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv devices for a 1.08 to 1.32 V supply and 0 to 105 C. Its oscillator is a sub-feedback quadrature ring: four current-starved inverters form the main loop, and each node is also driven by an inverter from the opposite-phase node, which breaks the even ring's latch and shortens the stage delay. A V-to-I sets the ring's rail current from vctrl, a 4-bit cap_cmim bank on every node selects the band, and a successive-approximation search in SystemVerilog picks the band at start-up with vctrl held at 0.7 V. Four AC-coupled buffers restore full swing, and a TSPC prescaler divides clk0 by 4 for the search counter and the later PLL divider.
+Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv devices for a 1.08 to 1.32 V supply and 0 to 105 C. Its oscillator is a sub-feedback quadrature ring: four current-starved inverters form the main loop, and each node is also driven by an inverter from the opposite-phase node, which breaks the even ring's latch and shortens the stage delay. A V-to-I sets the ring's rail current from vctrl, a 4-bit cap_cmim bank on every node selects the band, and a successive-approximation search in SystemVerilog picks the band at start-up with vctrl held at 0.7 V. Four AC-coupled buffers restore full swing, and a TSPC prescaler divides clk0 by 4 for the search counter and the later PLL divider. With en low the outputs stop at their own falling edges and the IP then sleeps on leakage alone, and band_force pins the band to band_in in place of the search.
 
 ```
    ibias 20 uA   vctrl                      en
@@ -18,8 +18,8 @@ Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv de
                                            |
                                    sq_prescaler (TSPC /4) ----> fdiv
                                                                   |
-   clk_ref 100 MHz, rst_n, en ----> band_search (rtl/) <----------+
-                                        |----> b[3:0], done
+   clk_ref 100 MHz, rst_n, en,      band_search (rtl/) <----------+
+   band_force, band_in[3:0] ------->    |----> b[3:0], done
 ```
 
 ## Results
@@ -63,7 +63,7 @@ make system    # the whole circuit with the band search at the typical corner
 make test      # the measurement package's tests
 ```
 
-Both install their Python packages first. `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs both sign-off configurations, and `make crossings` runs the sign-off benches at the four corner crossings. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
+Both install their Python packages first, and `make system` also builds the band search's simulation model and the core's layout, whose extracted netlist it simulates. It runs for about @system_min@ minutes on one core. `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs both sign-off configurations, and `make crossings` runs the sign-off benches at the four corner crossings. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
 
 ## Layout of the project
 
@@ -73,8 +73,8 @@ Both install their Python packages first. `make layout` draws the core into buil
 | rtl/ | band_search, its wrapper for d_cosim, and the real-number model of the ring and prescaler |
 | flow/ | the OpenROAD flow script, configuration and constraints for band_search |
 | layout/ | the core's layout script and the kit-cell generator it calls |
-| benches/ | the sign-off decks and their measurement scripts, the trim search (tuned.py), the model, logic and phase-noise benches, block decks (blocks/) and the logic demonstration (cosim/) |
-| python/susquad/ | frequency, phase, duty, settling, capture and band-table measurements, the model fit, the noise sums, the flow report reader and the layout rule script |
+| benches/ | the sign-off decks and their measurement scripts (the power-down decks poweroff.sp and powerdown.sp among them), the trim search (tuned.py), the model, logic and phase-noise benches, block decks (blocks/) and the logic demonstration (cosim/) |
+| python/susquad/ | frequency, phase, duty, settling, stop, capture and band-table measurements, the model fit, the noise sums, the flow report reader and the layout rule script |
 | sizing/ | device and inverter tables from ngspice sweeps, and the script that makes them |
 | signoff/ | the sign-off configurations (susquad.toml, core.toml), the locked limits and the open items |
 | doc/ | datasheet, design review, design notes and plots |

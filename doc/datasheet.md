@@ -9,12 +9,12 @@ The ring core, sq_core, is drawn, and its extracted netlist (Magic, capacitance 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | single supply |
-| en | input | digital | high runs the ring; low cuts the mirror, discharges vring and holds band_search in reset |
-| ibias | input | 20 uA into the IP | bias current, sunk by a diode-connected NMOS |
+| en | input | digital | high runs the IP; low stops the outputs at their falling edges and then puts the IP to sleep (see Modes), and holds band_search in reset |
+| ibias | input | 20 uA into the IP | bias current, sunk by a diode-connected NMOS, still driven while en is low |
 | vctrl | input | 0.5 to 0.9 V | tuning voltage, held at 0.7 V during the search |
 | b0 to b3 | input | digital | band code from band_search, 0 fastest and 15 slowest |
-| clk0, clk90, clk180, clk270 | output | full rail | clk90 lags clk0 by 90 degrees, each loaded by 25 fF |
-| fdiv | output | full rail | clk0 divided by 4 |
+| clk0, clk90, clk180, clk270 | output | full rail | clk90 lags clk0 by 90 degrees, each loaded by 25 fF; low while en is low |
+| fdiv | output | full rail | clk0 divided by 4; low while en is low |
 
 The band search, band_search (rtl/band_search.sv), is synthesised logic on the kit's standard cells.
 
@@ -22,14 +22,16 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 |---|---|---|
 | clk_ref | input | 100 MHz reference |
 | rst_n | input | asynchronous reset, active low |
-| en | input | low acts exactly as rst_n low |
+| en | input | low acts exactly as rst_n low, band_force included |
 | fdiv | input | the prescaler's output |
+| band_force | input | high applies band_in and holds done high; its fall starts a fresh search |
+| band_in[3:0] | input | band applied while band_force is high |
 | band[3:0] | output | to b3 to b0, 1000 while in reset |
-| done | output | high once the search has ended, until the next reset |
+| done | output | high once the search has ended, until the next reset or search, and while the band is forced |
 
 ## Operation
 
-When en rises, the mirror gate leaves vdd and vring comes up. A start-up kick holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. The buffers' self-bias settles within the same time, and all four outputs reach 90% of their swing within 2.24 ns at every corner (1.68 ns at typical, startup bench, sign-off run). The frequency then drifts down by about 1% while the cascode bias recovers from the en edge (see the note on vcas drift).
+When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, and a device across each buffer's rppd puts its bias on the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. All four outputs reach 90% of their swing within @startup_max@ ns at every corner (@startup_typ@ ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
 
 rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 40 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
@@ -47,15 +49,47 @@ The count registers reach the clk_ref domain without a synchroniser. They stop t
 
 | Check | Result | Run |
 |---|---|---|
-| Self-checking bench around the real-number model, 260 cases | 0 failures | logic bench (benches/logic/search_tb.sv) |
-| Outputs known from the first clk_ref edge after rst_n falls, 8 cases, fdiv stopped, from the model or free-running | 0 unknown samples of 1144 | logic bench (benches/logic/reset_tb.sv) |
-| Worst setup slack, slow and fast Liberty, 5% derate | 0.0525 ns (slow) | flow bench |
-| Worst hold slack, slow and fast Liberty, 5% derate | 0.1177 ns (fast) | flow bench |
+| Self-checking bench around the real-number model, 273 cases | 0 failures | logic bench (benches/logic/search_tb.sv) |
+| Outputs known from the first clk_ref edge after rst_n falls, 14 cases, fdiv stopped, from the model or free-running, band_force high and low | 0 unknown samples of 1997 | logic bench (benches/logic/reset_tb.sv) |
+| Worst setup slack, slow and fast Liberty, 5% derate | 0.0343 ns (slow) | flow bench |
+| Worst hold slack, slow and fast Liberty, 5% derate | 0.1161 ns (fast) | flow bench |
 | Violations after detailed routing | 0 | flow bench |
 
-The search bench sets the model so that each band in turn is the answer at 1.95, 1.975, 2.000, 2.025 and 2.05 GHz, with three sets of band steps (15% to 4.8%, 6.2% to 3.3% and 1.7% to 1.4%). It adds rings too slow on every band (answer band 0) and too fast on every band (band 15), rst_n released before and after en, en dropped during the search and after done, and a reset pulse during a bit. Each case computes its expected answer from the model's own edge times and the count rule, checks band and done at every reference period, checks that done rises once at its stated time, and holds band for 100 periods after done.
+The search bench sets the model so that each band in turn is the answer at 1.95, 1.975, 2.000, 2.025 and 2.05 GHz, with three sets of band steps (15% to 4.8%, 6.2% to 3.3% and 1.7% to 1.4%). It adds rings too slow on every band (answer band 0) and too fast on every band (band 15), rst_n released before and after en, en dropped during the search and after done, and a reset pulse during a bit. The forced-band cases force the band before reset release, during each of the four bits and after done, change band_in twice while forced, release the force to a fresh search that must end on the unforced answer, drop en while forced and raise it again, pulse rst_n while forced, and release the force while en is low. Each case computes its expected answer from the model's own edge times and the count rule, checks band and done at every reference period, checks that done rises once at its stated time, and holds band for 100 periods after done.
 
-The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search on ihp-sg13g2 with clk_ref at 10 ns and fdiv at 1.25 ns (3.0 GHz at most during the search, divided by 4), then OpenSTA on the routed netlist and its parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner at a time. The counter is synthesised as its own module, because flat synthesis shared its increment with the edge sum and missed the fdiv period.
+The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search on ihp-sg13g2 with clk_ref at 10 ns and fdiv at 1.25 ns (3.0 GHz at most during the search, divided by 4), then OpenSTA on the routed netlist and its parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner at a time. The counter is synthesised as its own module, because flat synthesis shared its increment with the edge sum and missed the fdiv period. band_force and band_in are constrained as asynchronous inputs with one reference period from a clk_ref edge and no hold check. Placement density is 0.65, because the fall counter's setup slack at slow moves by a few tens of picoseconds with it (-0.027 ns at 0.55, 0.001 ns at 0.6).
+
+## Modes
+
+| Mode | Entered by | State |
+|---|---|---|
+| Running | en high, band_force low | the ring runs, band_search picks the band, then vctrl tunes it |
+| Forced band | en high, band_force high | the ring runs on band_in, done is high, no search |
+| Power-down | en low | vring at vss, every output low and static, band_search in reset, only leakage from vdd |
+
+### Power-down
+
+When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes at most about five ring periods after en falls, up to four for fdiv and one for the buffers (3.2 ns at slow on band 8 and vctrl 0.9 V).
+
+About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep. sleep cuts the V-to-I's input branches and its cascode bias, pulls the mirror gate to vdd and vring and vcas to vss, opens each buffer's self-bias path and clamps its bias to vss, forces the dynamic nodes of the prescaler and its dummy loads, and sets every hold latch. The held state is therefore the only operating point with en low, also for an IP that has never run. ibias stays driven, and its 20 uA flows to vss through the bias diode, not from vdd. The kit's models give an off sg13_lv NMOS at fast about 17 nA an um and a PMOS about 0.1 nA an um, so the fast figure comes mainly from the NMOS devices that see the supply. The split by device was not measured.
+
+| Figure | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | @off_typ@ uA | @off_slow@ uA | @off_fast@ uA | poweroff bench |
+| Highest level of any output, en low | at most 0.1 V | @level_typ@ V | @level_slow@ V | @level_fast@ V | poweroff bench |
+| Narrowest output pulse after en falls, share of its own running period | at least 40% | @pulse_typ@% | @pulse_slow@% | @pulse_fast@% | powerdown bench |
+| Every output within 0.1 V of vss after en falls | at most 5 ns | @stop_typ@ ns | @stop_slow@ ns | @stop_fast@ ns | powerdown bench |
+| All four phases at 90% of swing after en rises from the held state | at most 5 ns | @restart_typ@ ns | @restart_slow@ ns | @restart_fast@ ns | powerdown bench |
+
+Figures of the sign-off run (band 1000, vctrl 0.9 V, extracted core, the other blocks as schematics). The poweroff bench reads the current from a transient that starts at the operating point with en low, after the log shows that it converged. The powerdown bench starts four copies of the IP from the same operating point, raises en at 1 ns and lowers it 0.61 ns apart from 6.5 ns on, which puts the stop at four phases of clk0 and of fdiv. Its pulse and stop figures are the worst over the copies, and restart is read on the first. The limits are the project's own rows.
+
+![stop and restart](img/modes.png)
+
+Restart and stop at typical (powerdown bench, copy 2, sign-off run, extracted). fdiv is the dashed line.
+
+### Forced band
+
+band_force passes through the same two-flop synchroniser as rst_n and en. Its rise takes effect at the third clk_ref edge: a search in progress stops, band takes band_in and done rises. While forced, band follows band_in at each clk_ref edge. band_in has no synchroniser, so it should be set before band_force rises, and a change that lands on a clk_ref edge can show a mix of old and new bits for one reference period. The fall of band_force starts a fresh search on band 1000 with the timing of a reset release, done rising 21 reference periods later. en or rst_n low overrides a forced band: band returns to 1000 and done falls. The analog blocks need nothing for this mode.
 
 ## Performance
 
@@ -209,7 +243,7 @@ The figures are sums of Magic's extracted capacitances for each node (`signoff e
 
 ## Crossings
 
-The corners were also crossed once, outside CI, with `make crossings` (benches/crossings.toml, the startup, system, bands, tuned and buffer_loop benches without mismatch samples, extracted core), after the change to the V-to-I's mirror. Every row with all corners in its scope is met at every crossing. The supply current row is set at typical alone, so its miss at fast with wcs passives (4.47 mA against 4.0 mA), which fails `make crossings`, is outside the row and is given for reference.
+The corners were also crossed once, outside CI, with `make crossings` (benches/crossings.toml, the startup, system, bands, tuned and buffer_loop benches without mismatch samples, extracted core), after the change to the V-to-I's mirror and before the power-down circuits were added. That run was not repeated on the present revision, so the table below describes the earlier one. Every row with all corners in its scope is met at every crossing. The supply current row is set at typical alone, so its miss at fast with wcs passives (4.47 mA against 4.0 mA), which fails `make crossings`, is outside the row and is given for reference.
 
 | Crossing | Start-up | Band chosen | f(0.5 V) | f(0.7 V) | f(0.9 V) | Capture | Phase error | Lowest | Highest | Overlap | Buffer margin | Supply |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -219,3 +253,13 @@ The corners were also crossed once, outside CI, with `make crossings` (benches/c
 | ff, 1.32 V, 105 C, passives wcs | 1.51 ns | 11 | 1.512 GHz | 2.036 GHz | 2.533 GHz | 488 MHz | 0.021 deg | 1.35 GHz | 3.86 GHz | 887% | 79.1 deg | 4.47 mA |
 
 Start-up, phase error, lowest and highest frequency, overlap, buffer margin and supply come from the startup, tuned, bands and buffer_loop benches, and the band and the three frequencies from the system bench, whose search ran 25 ns after en. The duty cycle stayed within 49.94% and 50.12%.
+
+The power-down circuits were crossed the same way once, outside CI (`signoff sim benches/crossings.toml startup poweroff powerdown buffer_loop --corner slow_hot,fast_low,slow_bcs,fast_wcs --samples 0`, extracted core). Every project row of the power-down is met at every crossing. The 1 uA current row is set at typical alone, and the crossings at fast give 2.08 and 2.33 uA against it, for reference.
+
+| Crossing | Start-up | Current, en low | Narrowest pulse | Stop | Restart | Buffer margin |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 105 C, passives wcs | 2.48 ns | 0.141 uA | 49.3% | 3.60 ns | 2.75 ns | 71.1 deg |
+| ff, 1.08 V, 105 C, passives bcs | 1.57 ns | 2.08 uA | 49.7% | 2.15 ns | 1.52 ns | 73.8 deg |
+| ss, 1.08 V, 0 C, passives bcs | 2.85 ns | 0.003 uA | 48.2% | 3.61 ns | 2.70 ns | 68.9 deg |
+| ff, 1.32 V, 105 C, passives wcs | 1.45 ns | 2.33 uA | 49.6% | 2.20 ns | 0.74 ns | 77.1 deg |
+

@@ -7,4 +7,4 @@ The first run of the stock OpenROAD flow for band_search missed setup by 0.14 ns
 Timed with ideal clocks and no wires, the synthesised netlist already missed by 0.16 to 0.27 ns, so the loss came from synthesis, not from placement. Flat synthesis shared the counter's increment with the sum of the two edge counts, which loaded each count register with 7 to 11 gates on the fdiv paths. A hand-mapped top bit of the counter passed the same check with 0.23 ns to spare. The router's violation came from pins on the block's left and right edges, between the via stacks that join the row rails to the power ring.
 
 ## Fix
-The counter is synthesised as its own module (SYNTH_KEEP_MODULES = band_search_counter), the pins sit on the top and bottom edges only, and the repair runs with a setup margin of 0.15 ns. The routed block now has 0.0525 ns of setup slack at slow and 0.1177 ns of hold slack at fast, with a 5% derate, and no routing violation (flow bench, sign-off run). The margin at slow is thin, so any change to the counter or the edge sum must be rerun through the flow bench.
+The counter is synthesised as its own module (SYNTH_KEEP_MODULES = band_search_counter), the pins sit on the top and bottom edges only, and the repair runs with a setup margin of 0.15 ns. The routed block had 0.0525 ns of setup slack at slow and 0.1177 ns of hold slack at fast, with a 5% derate, and no routing violation (flow bench, sign-off run). With the forced-band inputs, whose logic does not touch the counter, placement moved and the fall counter's setup slack at slow fell to 0.001 ns at a density of 0.6 (-0.027 ns at 0.55, -0.002 ns at 0.7). The density is now 0.65, which gives 0.0343 ns of setup slack at slow and 0.1161 ns of hold slack at fast (flow bench). The margin at slow is thin, so any change to the logic must be rerun through the flow bench.
