@@ -36,7 +36,7 @@ xmn1_copy mid_copy bias_copy 0 0 sg13_lv_nmos w={wn1} l=0.13u ng=4
 xmp1_copy mid_copy bias_copy vdd vdd sg13_lv_pmos w={wp1} l=0.13u ng=8
 xmn2_copy out_copy mid_copy 0 0 sg13_lv_nmos w={wn2} l=0.13u ng=4
 xmp2_copy out_copy mid_copy head_copy vdd sg13_lv_pmos w={wp2} l=0.13u ng=8
-xhd_copy head_copy hold_copy vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16
+xhd_copy head_copy hold_copy vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
 xhl_copy out_copy hold_copy 0 0 sg13_lv_nmos w=1u l=0.13u
 
 * hold flip-flop, running, for its loads on out and mid

@@ -32,7 +32,7 @@ xmp1 mid bias vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; p/n 2, above the 25 fF ba
 * the last pulse of the last buffer held to 41 to 43%
 xmn2 out mid vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ; 1.25x the first stage, for sharp edges into 25 fF and the prescaler
 xmp2 out mid head vdd sg13_lv_pmos w=10u l=0.13u ng=8
-xhd head hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16 ; four times xmp2, so the rise into 25 fF slows little (20u left the duty at slow at 48.0% against 49.8%, outbuf_tran block deck)
+xhd head hold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; twice xmp2; 40u gave back 1.8% of duty at slow but slowed the hold so that the last pulse held at fast fell to 39%
 xhl out hold vss vss sg13_lv_nmos w=1u l=0.13u
 
 * hold, a flip-flop on this output's falling edge
@@ -66,7 +66,7 @@ xskq skp sleep vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xskn hb hold sk vss sg13_lv_nmos w=0.5u l=0.13u
 xsks sk stop vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhn hold hb vss vss sg13_lv_nmos w=1u l=0.13u
-xhp hold hb vdd vdd sg13_lv_pmos w=4u l=0.13u ; trips early on hb's fall and drives the 40u head
+xhp hold hb vdd vdd sg13_lv_pmos w=4u l=0.13u ; trips early on hb's fall and drives the 20u head
 
 * estimated wire loads
 cwb bias vss 1f
