@@ -24,35 +24,41 @@ Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv de
 
 ## Results
 
-sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, whose last line is SIGNOFF PASS, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. In that run the rows took 2352 s and the planted faults 289 s on 8 cores that another run shared, and .ci/run, which makes the same run in a clean clone, prints its own time at the end. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
+sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, made by .ci/run in a clean clone, whose last line is SIGNOFF PASS, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. In that run the rows took 2882 s and the planted faults 326 s, and .ci/run took 3268 s in all on 8 cores, beside one other simulation at low priority. That is over the specification's 30-minute aim for CI, against 1605 s before the power-down circuits, and stands in signoff/pending. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 616 |  |  | system bench, extracted |
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 616 | 465 | 476 | system bench, extracted |
-| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 1.68 | 2.24 | 1.35 | startup bench, extracted |
-| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.023 | 0.0551 | 0.0115 | tuned bench, extracted |
-| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 3.48 (worst of 30) |  |  | tuned bench, extracted |
-| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 49.93 to 49.94 | 49.98 to 50.00 | 50.06 to 50.06 | tuned bench, extracted |
-| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.09 | 0.775 | 1.52 | bands bench, extracted |
-| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.46 | 2.59 | 4.09 | bands bench, extracted |
-| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1129 | 960 | 1061 | bands bench, extracted |
-| Supply current at 2.0 GHz | at most 4 mA | 3.56 |  |  | tuned bench, extracted |
-| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.11 | 0.824 | 0.462 | model bench, model against extracted |
-| Phase margin of the output buffer's self-bias loop | at least 45 deg | 78.59 | 70.69 | 78.19 | buffer_loop bench, schematic buffer |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 553 |  |  | system bench, extracted |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 553 | 489.8 | 500.6 | system bench, extracted |
+| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 1.467 | 2.962 | 1.339 | startup bench, extracted |
+| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0111 | 0.0522 | 0.0216 | tuned bench, extracted |
+| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 4.086 (worst of 30) |  |  | tuned bench, extracted |
+| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.67 to 48.68 | 48.27 to 48.30 | 49.08 to 49.09 | tuned bench, extracted |
+| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.06 | 0.7475 | 1.499 | bands bench, extracted |
+| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.366 | 2.49 | 4.023 | bands bench, extracted |
+| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1110 | 944.6 | 1047 | bands bench, extracted |
+| Supply current at 2.0 GHz | at most 4 mA | 3.546 |  |  | tuned bench, extracted |
+| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.427 | 0.348 | 0.445 | model bench, model against extracted |
+| Phase margin of the output buffer's self-bias loop | at least 45 deg | 72.34 | 67.97 | 76.18 | buffer_loop bench, schematic buffer |
 | Failures in the self-checking bench around the model | at most 0 | 0 |  |  | logic bench, model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  | logic bench, model in Icarus |
-| Worst setup slack of the routed logic | at least 0 ns | 0.0525 |  |  | flow bench, routed logic |
-| Worst hold slack of the routed logic | at least 0 ns | 0.1177 |  |  | flow bench, routed logic |
+| Worst setup slack of the routed logic | at least 0 ns | 0.0343 |  |  | flow bench, routed logic |
+| Worst hold slack of the routed logic | at least 0 ns | 0.1161 |  |  | flow bench, routed logic |
 | Violations left after detailed routing | at most 0 | 0 |  |  | flow bench, routed logic |
-| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -98.13 | -98.21 | -98.25 | pnoise bench, estimate on extracted |
-| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3002 | 2892 | 2671 | bands bench, extracted |
-| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3002 | 2892 | 2671 | bands bench, extracted |
+| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -98.24 | -97.57 | -98.28 | pnoise bench, estimate on extracted |
+| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3008 | 2751 | 2615 | bands bench, extracted |
+| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3008 | 2751 | 2615 | bands bench, extracted |
 | rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5 |  |  | search_order bench, behavioural ring |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02864 |  |  | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02864 | 0.002985 | 2.272 | poweroff bench, extracted |
+| Highest level of clk0 to clk270 and fdiv with en low, which also bounds any toggling | at most 0.1 V | 0 | 0 | 0 | poweroff bench, extracted |
+| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.27 | 48.16 | 48.8 | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.299 | 3.227 | 1.846 | powerdown bench, extracted |
+| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 1.391 | 2.796 | 0.7171 | powerdown bench, extracted |
 
-The search chose band 7 at typical, 1 at slow and 15 at fast. Every row is met, the phase-noise figure is an estimate from .noise densities through the impulse sensitivity function, and signoff/pending lists no open item.
+The search chose band 7 at typical, 0 at slow and 15 at fast. The last six rows are the project's own, for the power-down state, the stop and the restart (see Modes in the datasheet). Every row is met, the phase-noise figure is an estimate from .noise densities through the impulse sensitivity function, and signoff/pending lists only the CI time.
 
-The core alone has its own configuration, signoff/core.toml, which passes the kit's DRC, LVS against spice/sq_core.spice, and its phase row: 0.016, 0.023 and 0.013 degrees of adjacent-phase error at the ring nodes at typical, slow and fast, against 3 degrees. The project's own script also measures LU.b and the wide-line spacing rules on the core's GDS (`make rules`). The four planted faults of tests/faults are caught: feedback wired to the adjacent node (startup row), a band group of half its units (model agreement row), a cut via in the core (LVS of the core configuration) and a flipped count comparison (logic bench).
+The core alone has its own configuration, signoff/core.toml, which passes the kit's DRC, LVS against spice/sq_core.spice, and its phase row: 0.014, 0.019 and 0.0133 degrees of adjacent-phase error at the ring nodes at typical, slow and fast, against 3 degrees. The project's own script also measures LU.b and the wide-line spacing rules on the core's GDS (`make rules`). The five planted faults of tests/faults are caught: feedback wired to the adjacent node (startup row), a band group of half its units (model agreement row), a cut via in the core (LVS of the core configuration), a flipped count comparison (logic bench) and a buffer's self-bias switch driven by sleep instead of its complement (power-down current row).
 
 ## Running
 

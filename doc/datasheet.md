@@ -2,7 +2,7 @@
 
 Susquad generates four clock phases at 2.0 GHz on IHP SG13G2 sg13_lv devices. The ring core runs from its own rail, vring, which the V-to-I feeds with a current set by vctrl. The band bank on each ring node trades frequency for capacitance in 16 binary steps, and the band search picks the slowest band that still runs at or above 2.0 GHz with vctrl at 0.7 V. A later PLL then steers vctrl over 0.5 to 0.9 V on that band.
 
-The ring core, sq_core, is drawn, and its extracted netlist (Magic, capacitance only) stands in every bench. The V-to-I, the buffers and the prescaler are schematics with the kit's junction areas. Every figure names the run that made it. "The sign-off run" is one whole `signoff run signoff/susquad.toml` of this revision on the extracted core, whose figures .ci/run reproduces in a clean clone. "Block decks" are the decks in benches/blocks, run by benches/blocks/run_corners.py on the schematic.
+The ring core, sq_core, is drawn, and its extracted netlist (Magic, capacitance only) stands in every bench. With en low the outputs stop cleanly and the IP sleeps on leakage alone, and band_force pins the band (see Modes). The V-to-I, the buffers and the prescaler are schematics with the kit's junction areas. Every figure names the run that made it. "The sign-off run" is the whole `signoff run signoff/susquad.toml` of this revision on the extracted core that .ci/run made in a clean clone. "Block decks" are the decks in benches/blocks, run by benches/blocks/run_corners.py on the schematic.
 
 ## Ports
 
@@ -31,7 +31,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 
 ## Operation
 
-When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, and a device across each buffer's rppd puts its bias on the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. All four outputs reach 90% of their swing within @startup_max@ ns at every corner (@startup_typ@ ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
+When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, and a device across each buffer's rppd puts its bias on the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. All four outputs reach 90% of their swing within 2.96 ns at every corner (1.47 ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
 
 rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 40 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
@@ -75,11 +75,11 @@ About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | @off_typ@ uA | @off_slow@ uA | @off_fast@ uA | poweroff bench |
-| Highest level of any output, en low | at most 0.1 V | @level_typ@ V | @level_slow@ V | @level_fast@ V | poweroff bench |
-| Narrowest output pulse after en falls, share of its own running period | at least 40% | @pulse_typ@% | @pulse_slow@% | @pulse_fast@% | powerdown bench |
-| Every output within 0.1 V of vss after en falls | at most 5 ns | @stop_typ@ ns | @stop_slow@ ns | @stop_fast@ ns | powerdown bench |
-| All four phases at 90% of swing after en rises from the held state | at most 5 ns | @restart_typ@ ns | @restart_slow@ ns | @restart_fast@ ns | powerdown bench |
+| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.029 uA | 0.003 uA | 2.27 uA | poweroff bench |
+| Highest level of any output, en low | at most 0.1 V | 0.000 V | 0.000 V | 0.000 V | poweroff bench |
+| Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.3% | 48.2% | 48.8% | powerdown bench |
+| Every output within 0.1 V of vss after en falls | at most 5 ns | 2.30 ns | 3.23 ns | 1.85 ns | powerdown bench |
+| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 1.39 ns | 2.80 ns | 0.72 ns | powerdown bench |
 
 Figures of the sign-off run (band 1000, vctrl 0.9 V, extracted core, the other blocks as schematics). The poweroff bench reads the current from a transient that starts at the operating point with en low, after the log shows that it converged. The powerdown bench starts four copies of the IP from the same operating point, raises en at 1 ns and lowers it 0.61 ns apart from 6.5 ns on, which puts the stop at four phases of clk0 and of fdiv. Its pulse and stop figures are the worst over the copies, and restart is read on the first. The limits are the project's own rows.
 
@@ -97,27 +97,33 @@ Every row of the specification, at the three corners of the sign-off run: typica
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 616 |  |  | system bench, extracted |
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 616 | 465 | 476 | system bench, extracted |
-| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 1.68 | 2.24 | 1.35 | startup bench, extracted |
-| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.023 | 0.0551 | 0.0115 | tuned bench, extracted |
-| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 3.48 (worst of 30) |  |  | tuned bench, extracted |
-| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 49.93 to 49.94 | 49.98 to 50.00 | 50.06 to 50.06 | tuned bench, extracted |
-| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.09 | 0.775 | 1.52 | bands bench, extracted |
-| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.46 | 2.59 | 4.09 | bands bench, extracted |
-| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1129 | 960 | 1061 | bands bench, extracted |
-| Supply current at 2.0 GHz | at most 4 mA | 3.56 |  |  | tuned bench, extracted |
-| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.11 | 0.824 | 0.462 | model bench, model against extracted |
-| Phase margin of the output buffer's self-bias loop | at least 45 deg | 78.59 | 70.69 | 78.19 | buffer_loop bench, schematic buffer |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 553 |  |  | system bench, extracted |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 553 | 489.8 | 500.6 | system bench, extracted |
+| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 1.467 | 2.962 | 1.339 | startup bench, extracted |
+| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0111 | 0.0522 | 0.0216 | tuned bench, extracted |
+| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 4.086 (worst of 30) |  |  | tuned bench, extracted |
+| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.67 to 48.68 | 48.27 to 48.30 | 49.08 to 49.09 | tuned bench, extracted |
+| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.06 | 0.7475 | 1.499 | bands bench, extracted |
+| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.366 | 2.49 | 4.023 | bands bench, extracted |
+| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1110 | 944.6 | 1047 | bands bench, extracted |
+| Supply current at 2.0 GHz | at most 4 mA | 3.546 |  |  | tuned bench, extracted |
+| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.427 | 0.348 | 0.445 | model bench, model against extracted |
+| Phase margin of the output buffer's self-bias loop | at least 45 deg | 72.34 | 67.97 | 76.18 | buffer_loop bench, schematic buffer |
 | Failures in the self-checking bench around the model | at most 0 | 0 |  |  | logic bench, model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  | logic bench, model in Icarus |
-| Worst setup slack of the routed logic | at least 0 ns | 0.0525 |  |  | flow bench, routed logic |
-| Worst hold slack of the routed logic | at least 0 ns | 0.1177 |  |  | flow bench, routed logic |
+| Worst setup slack of the routed logic | at least 0 ns | 0.0343 |  |  | flow bench, routed logic |
+| Worst hold slack of the routed logic | at least 0 ns | 0.1161 |  |  | flow bench, routed logic |
 | Violations left after detailed routing | at most 0 | 0 |  |  | flow bench, routed logic |
-| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -98.13 | -98.21 | -98.25 | pnoise bench, estimate on extracted |
-| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3002 | 2892 | 2671 | bands bench, extracted |
-| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3002 | 2892 | 2671 | bands bench, extracted |
+| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -98.24 | -97.57 | -98.28 | pnoise bench, estimate on extracted |
+| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3008 | 2751 | 2615 | bands bench, extracted |
+| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3008 | 2751 | 2615 | bands bench, extracted |
 | rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5 |  |  | search_order bench, behavioural ring |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02864 |  |  | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02864 | 0.002985 | 2.272 | poweroff bench, extracted |
+| Highest level of clk0 to clk270 and fdiv with en low, which also bounds any toggling | at most 0.1 V | 0 | 0 | 0 | poweroff bench, extracted |
+| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.27 | 48.16 | 48.8 | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.299 | 3.227 | 1.846 | powerdown bench, extracted |
+| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 1.391 | 2.796 | 0.7171 | powerdown bench, extracted |
 
 "Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise).
 
@@ -133,19 +139,19 @@ Start-up at typical from the forced latch and from cold (startup bench, sign-off
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at band 8 and 0.7 V | 1.975 GHz | 1.485 GHz | 2.500 GHz | bands bench |
-| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.68 | 1.78 | 1.59 | bands bench |
-| Band chosen by the search | 7 | 1 | 15 | system bench |
-| f(0.7 V) / f(0.5 V) on the chosen band | 1.48 | 1.53 | 1.36 | system bench |
-| f(0.9 V) / f(0.7 V) on the chosen band | 1.29 | 1.23 | 1.25 | system bench |
-| Highest frequency during the search | 2.26 GHz (band 4) | 2.00 GHz (band 1) | 2.50 GHz (band 8) | bands bench at 0.7 V, the search's trial bands |
-| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 3.00 GHz/V | 2.89 GHz/V | 2.67 GHz/V | bands bench |
-| vring at vctrl 0.9 V on the chosen band | 0.979 V | 0.969 V | 0.940 V | system bench |
+| Frequency at band 8 and 0.7 V | 1.929 GHz | 1.447 GHz | 2.465 GHz | bands bench |
+| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.69 | 1.78 | 1.59 | bands bench |
+| Band chosen by the search | 7 | 0 | 15 | system bench |
+| f(0.7 V) / f(0.5 V) on the chosen band | 1.48 | 1.54 | 1.36 | system bench |
+| f(0.9 V) / f(0.7 V) on the chosen band | 1.28 | 1.21 | 1.24 | system bench |
+| Highest frequency during the search | 2.21 GHz (band 4) | 1.95 GHz (band 1) | 2.46 GHz (band 8) | bands bench at 0.7 V, the search's trial bands |
+| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 3.01 GHz/V | 2.75 GHz/V | 2.61 GHz/V | bands bench |
+| vring at vctrl 0.9 V on the chosen band | 0.967 V | 0.957 V | 0.932 V | system bench |
 | done after en (rst_n released at 25 ns) | 250.1 ns | 250.1 ns | 250.1 ns | system bench |
 
 Every figure in the table comes from the sign-off run on the extracted core. The highest frequency during the search is the fastest of the four trial bands on the band table at 0.7 V.
 
-The bank and the ring were sized so that band 0 at slow keeps a margin above the range_high limit once drawn. The ring devices are 4/3 of the first cut's and the band switches half as wide (0.6u a unit). The V-to-I's mirror runs at a ratio of 6.6 with its pair at 0.2u (140u to 925u), which keeps the output device's W/L of the earlier 600u at 0.13u and halves the input side's share of the rail noise (see the note on V-to-I noise). At slow the rail sits near 0.97 V at vctrl 0.9 V, which leaves the cascoded mirror about 0.11 V against the 0.25 V that it needs to stay saturated, so the rail current there follows the output pair's W/L and the upper tuning ratio is compressed.
+The bank and the ring were sized so that band 0 at slow keeps a margin above the range_high limit once drawn. The power-down circuits in the buffers added load and took band 0 at slow from 2.59 to 2.49 GHz at vctrl 0.9 V, a margin of 13% over 2.2 GHz (bands bench, sign-off runs before and after). The ring devices are 4/3 of the first cut's and the band switches half as wide (0.6u a unit). The V-to-I's mirror runs at a ratio of 6.6 with its pair at 0.2u (140u to 925u), which keeps the output device's W/L of the earlier 600u at 0.13u and halves the input side's share of the rail noise (see the note on V-to-I noise). At slow the rail sits near 0.96 V at vctrl 0.9 V, which leaves the cascoded mirror about 0.11 V against the 0.25 V that it needs to stay saturated, so the rail current there follows the output pair's W/L and the upper tuning ratio is compressed.
 
 The frequency spread at a fixed band is wider than the band ratio at each corner, so the search ends at or next to the first band at slow and on the last band at fast. Both still capture 2.0 GHz with margin, because the chosen band's tuning range covers the rest. The prescaler, driven through a buffer, divides correctly at 3.0 GHz at slow and at 6.5 GHz at fast (prescaler_div block deck with fhigh set), well above the highest search frequency of each corner.
 
@@ -159,28 +165,27 @@ b is the band code weighted 1, 2, 4 and 8. The swing factor k grows slowly with 
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| I07 (uA) | 2241 | 1687 | 2777 |
-| S (uA/V) | 4632 | 3116 | 5158 |
-| Q (uA/V2) | 262.3 | -2300 | 1210 |
-| K (V) | 4.345 | 4.768 | 3.833 |
-| a | 0.2701 | 0.2381 | 0.3154 |
-| C0 (fF) | 189.2 | 166.4 | 219.5 |
+| I07 (uA) | 2141 | 1618 | 2721 |
+| S (uA/V) | 4397 | 2936 | 4962 |
+| Q (uA/V2) | 254.4 | -2652 | 506.2 |
+| K (V) | 4.296 | 4.700 | 3.814 |
+| a | 0.2695 | 0.2379 | 0.3139 |
+| C0 (fF) | 188.3 | 166.6 | 218.4 |
 | Cu (fF) | 8.64 | 8.64 | 8.64 |
 
 Fitted parameters at each corner (model bench, sign-off run, extracted). S and Q describe the V-to-I's transfer as the ring loads it, and a comes from the 0.5 and 0.9 V levels of both fitted bands.
 
 | Corner | Band chosen (transistors) | Band chosen (model with band_search) | Band | Transistors (GHz) | Model (GHz) | Error |
 |---|---|---|---|---|---|---|
-| typ | 7 | 8 | 6 | 2.1156 | 2.1392 | +1.11% |
-| typ | 7 | 8 | 7 | 2.0555 | 2.0652 | +0.47% |
-| typ | 7 | 8 | 8 | 1.9854 | 1.9961 | +0.54% |
-| slow | 1 | 1 | 0 | 2.1265 | 2.1265 | +0.00% |
-| slow | 1 | 1 | 1 | 2.0142 | 2.0216 | +0.37% |
-| slow | 1 | 1 | 2 | 1.9107 | 1.9265 | +0.82% |
-| fast | 15 | 15 | 14 | 2.1182 | 2.1280 | +0.46% |
-| fast | 15 | 15 | 15 | 2.0753 | 2.0753 | +0.00% |
+| typ | 6 | 7 | 5 | 2.1223 | 2.1526 | +1.43% |
+| typ | 6 | 7 | 6 | 2.0520 | 2.0752 | +1.13% |
+| typ | 6 | 7 | 7 | 1.9937 | 2.0031 | +0.47% |
+| slow | 0 | 0 | 0 | 2.0663 | 2.0663 | +0.00% |
+| slow | 0 | 0 | 1 | 1.9576 | 1.9644 | +0.35% |
+| fast | 15 | 15 | 14 | 2.0931 | 2.1024 | +0.44% |
+| fast | 15 | 15 | 15 | 2.0502 | 2.0502 | +0.00% |
 
-Agreement at vctrl 0.7 V on the band that the transistors choose and its neighbours (model bench, sign-off run, extracted), against the 3% limit. The fitted bands agree by construction. At 0.5 and 0.9 V on the fitted bands the model reads 0.2% to 1.2% high. The model with band_search in Icarus chooses band 8 at typical, where the transistors' rule chooses band 7, because the model puts band 8 at 1.996 GHz, within one count step (2.5%) of the threshold, where the count rule may keep it.
+Agreement at vctrl 0.7 V on the band that the transistors choose and its neighbours (model bench, sign-off run, extracted), against the 3% limit. The fitted bands agree by construction. At 0.5 and 0.9 V on the fitted bands the model reads 0.3% to 1.3% high (typical). The model with band_search in Icarus chooses band 7 at typical, where the model bench's transistor rule chooses band 6 and the system bench's search band 7, because band 7 runs within one count step (2.5%) of the threshold, where the count rule may keep it.
 
 ![model against transistors](img/model.png)
 
@@ -190,18 +195,18 @@ The model at 0.7 V against the transistors at each corner (model bench, sign-off
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Phase noise at 4 MHz (dBc/Hz) | -98.13 | -98.21 | -98.25 |
-| ring devices part (dBc/Hz) | -109.86 | -109.46 | -108.75 |
-| V-to-I part (dBc/Hz) | -98.43 | -98.55 | -98.66 |
-| ring devices, thermal (dBc/Hz) | -113.03 | -112.57 | -112.15 |
-| ring devices, flicker (dBc/Hz) | -112.71 | -112.36 | -111.4 |
-| V-to-I output noise at 4 MHz (pA/rtHz) | 109.2 | 91.94 | 127.26 |
-| df/dI (GHz/mA) | 0.6771 | 0.8956 | 0.5369 |
-| rail current (mA) | 2.1522 | 1.6651 | 2.6266 |
-| supply current (mA) | 3.5584 | 2.8627 | 4.607 |
-| frequency (GHz) | 1.9954 | 1.993 | 1.9977 |
-| ISF rms (mrad/fC) | 3.9592 | 4.8287 | 3.4691 |
-| figure of merit (dB) | 145.78 | 147.25 | 144.38 |
+| Phase noise at 4 MHz (dBc/Hz) | -98.24 | -97.57 | -98.28 |
+| ring devices part (dBc/Hz) | -109.67 | -109.43 | -108.72 |
+| V-to-I part (dBc/Hz) | -98.57 | -97.86 | -98.69 |
+| ring devices, thermal (dBc/Hz) | -112.95 | -112.36 | -112.13 |
+| ring devices, flicker (dBc/Hz) | -112.43 | -112.53 | -111.36 |
+| V-to-I output noise at 4 MHz (pA/rtHz) | 108.68 | 90.81 | 127.28 |
+| df/dI (GHz/mA) | 0.6729 | 0.9422 | 0.5382 |
+| rail current (mA) | 2.1447 | 1.5341 | 2.6208 |
+| supply current (mA) | 3.6444 | 2.7598 | 4.6889 |
+| frequency (GHz) | 1.9950 | 1.9848 | 1.9980 |
+| ISF rms (mrad/fC) | 3.9781 | 5.1390 | 3.4714 |
+| figure of merit (dB) | 145.79 | 146.74 | 144.33 |
 
 Estimate at each corner on the chain trimmed to 2.000 GHz (pnoise bench, sign-off run, extracted core, schematic V-to-I). The V-to-I's part decides the total at every corner, and the ring devices lie 11 dB lower. The supply current here includes the whole IP at the trimmed point.
 
@@ -211,20 +216,20 @@ The figure of merit is -L + 20 log10(f0/df) - 10 log10(P/1 mW) with P the whole 
 
 ## Supply current
 
-At 2.000 GHz and typical the IP draws 3.56 mA from vdd (tuned bench, sign-off run), against the 4.0 mA limit.
+At 2.000 GHz and typical the IP draws 3.55 mA from vdd (tuned bench, sign-off run), against the 4.0 mA limit.
 
 | Part | Current | Source |
 |---|---|---|
-| Ring, through vring | 2.15 mA | pnoise bench at typical, sign-off run, band 7 trimmed to 2.000 GHz, a 0 V source in the rail |
-| V-to-I (input branch, cascode bias, enable and kick) | about 0.44 mA | the remainder of the tuned bench's figure |
-| Four buffers | 0.85 mA | outbuf_tran block deck |
+| Ring, through vring | 2.14 mA | pnoise bench at typical, sign-off run, band 7 trimmed to 2.000 GHz, a 0 V source in the rail |
+| V-to-I (input branch, cascode bias, enable, sleep timer and kick) | about 0.36 mA | the remainder of the tuned bench's figure |
+| Four buffers, hold flip-flops included | 0.94 mA | outbuf_tran block deck |
 | Prescaler and its three dummy loads | 0.11 mA | prescaler_div and preload_match block decks |
 
-The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier ratio of 13.3, for about 4 dB less phase noise. The row is set at typical alone. At the fast corner the same point draws 4.62 mA, and 4.47 mA at the fast and cold crossing with wcs passives.
+The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier ratio of 13.3, for about 4 dB less phase noise. The row is set at typical alone. At the fast corner the same point draws 4.66 mA (tuned bench, sign-off run). The earlier revision drew 4.47 mA at the fast and cold crossing with wcs passives, which was not rerun.
 
 ## Matching
 
-The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 3.48 degrees, against 6 degrees (tuned bench, sign-off run, extracted). The buffers' first stage dominates it, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
+The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 4.09 degrees, against 6 degrees (tuned bench, sign-off run, extracted), up from 3.48 degrees before the buffers gained their hold circuits. The buffers' first stage dominates it, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
 
 ![mismatch samples](img/mismatch.png)
 
