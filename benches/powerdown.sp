@@ -8,10 +8,7 @@ susquad power-down: held state, restart, and the stop at four phases of en
 .param trise=1n tfall=6.5n tstep=0.61n
 
 * supplies
-vdd1 vdd1 0 {vdd}
-vdd2 vdd2 0 {vdd}
-vdd3 vdd3 0 {vdd}
-vdd4 vdd4 0 {vdd}
+vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 vbias vbias 0 {vdd}
 
@@ -44,25 +41,25 @@ xbuf1 b1 b210_src vdig 0 sg13g2_buf_1
 xbuf0 b0 b210_src vdig 0 sg13g2_buf_1
 
 * the copies, 25 fF on each phase and two synchroniser clock pins on fdiv
-xip1 c1_0 c1_90 c1_180 c1_270 c1_fdiv vctrl ibias1 en1 b0 b1 b2 b3 vdd1 0 susquad
+xip1 c1_0 c1_90 c1_180 c1_270 c1_fdiv vctrl ibias1 en1 b0 b1 b2 b3 vdd 0 susquad
 cl1_0 c1_0 0 25f
 cl1_90 c1_90 0 25f
 cl1_180 c1_180 0 25f
 cl1_270 c1_270 0 25f
 cl1_fdiv c1_fdiv 0 3f
-xip2 c2_0 c2_90 c2_180 c2_270 c2_fdiv vctrl ibias2 en2 b0 b1 b2 b3 vdd2 0 susquad
+xip2 c2_0 c2_90 c2_180 c2_270 c2_fdiv vctrl ibias2 en2 b0 b1 b2 b3 vdd 0 susquad
 cl2_0 c2_0 0 25f
 cl2_90 c2_90 0 25f
 cl2_180 c2_180 0 25f
 cl2_270 c2_270 0 25f
 cl2_fdiv c2_fdiv 0 3f
-xip3 c3_0 c3_90 c3_180 c3_270 c3_fdiv vctrl ibias3 en3 b0 b1 b2 b3 vdd3 0 susquad
+xip3 c3_0 c3_90 c3_180 c3_270 c3_fdiv vctrl ibias3 en3 b0 b1 b2 b3 vdd 0 susquad
 cl3_0 c3_0 0 25f
 cl3_90 c3_90 0 25f
 cl3_180 c3_180 0 25f
 cl3_270 c3_270 0 25f
 cl3_fdiv c3_fdiv 0 3f
-xip4 c4_0 c4_90 c4_180 c4_270 c4_fdiv vctrl ibias4 en4 b0 b1 b2 b3 vdd4 0 susquad
+xip4 c4_0 c4_90 c4_180 c4_270 c4_fdiv vctrl ibias4 en4 b0 b1 b2 b3 vdd 0 susquad
 cl4_0 c4_0 0 25f
 cl4_90 c4_90 0 25f
 cl4_180 c4_180 0 25f

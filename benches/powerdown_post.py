@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -24,12 +23,8 @@ def columns(copy):
     return [f"v(c{copy}_{output})" for output in OUTPUTS]
 
 
-# every copy restarts from the operating point with en low, which must have
-# converged, since a failed one silently turns into a transient start
-log = (folder / "run.log").read_text(errors="replace")
-failed = [line for line in log.splitlines() if re.search(r"source stepping failed|transient op started|no convergence", line, re.I)]
-if failed:
-    sys.exit(f"operating point with en low did not converge: {failed[0].strip()}")
+# every copy restarts from the converged operating point with en low
+stop.check_operating_point((folder / "run.log").read_text(errors="replace"))
 
 narrowest = None
 low_ns = 0.0

@@ -3,7 +3,7 @@ import pytest
 
 import synth
 from susquad.errors import StopError
-from susquad.stop import high_times, low_after_ns, narrowest_pulse_pct, running_period
+from susquad.stop import check_operating_point, high_times, low_after_ns, narrowest_pulse_pct, running_period
 
 PERIOD = synth.PERIOD
 VDD = synth.VDD
@@ -97,3 +97,13 @@ def test_share_of_own_period(time):
 def test_invalid_period(time):
     with pytest.raises(StopError):
         narrowest_pulse_pct(time, {"clk0": synth.clock(time, FIRST)}, 5e-9, VDD, {"clk0": float("nan")})
+
+
+def test_operating_point_converged():
+    check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_operating_point_failed():
+    log = "Warning: source stepping failed\nNote: Transient op started\n"
+    with pytest.raises(StopError):
+        check_operating_point(log)

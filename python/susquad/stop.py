@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from susquad.errors import StopError
@@ -65,3 +67,17 @@ def low_after_ns(time, values, t_stop, level, name="output"):
     last = int(above[-1])
     crossing = time[last] + (values[last] - level) / (values[last] - values[last + 1]) * (time[last + 1] - time[last])
     return max(0.0, (crossing - t_stop) * 1e9)
+
+
+_OP_FAILED = re.compile(r"source stepping failed|transient op started|no convergence", re.I)
+
+
+def check_operating_point(log_text):
+    """Raise if an ngspice log shows that the operating point did not converge.
+
+    A failed operating point silently turns into a transient start, which leaves
+    every latch wherever the solver dropped it.
+    """
+    failed = [line.strip() for line in log_text.splitlines() if _OP_FAILED.search(line)]
+    if failed:
+        raise StopError(f"operating point did not converge: {failed[0]}")
