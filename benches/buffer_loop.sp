@@ -29,7 +29,20 @@ xtp_copy tg_copy 0 rb_copy vdd sg13_lv_pmos w=2u l=0.13u
 xbc_copy bias_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xwn_copy wake_copy 0 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xwp_copy wake_copy 0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xby_copy rb_copy 0 bias_copy 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* start bypass and start sequence, running
+xby_copy rb_copy runb_copy bias_copy 0 sg13_lv_nmos w=0.3u l=0.5u
+xbyp_copy rb_copy run_copy bias_copy vdd sg13_lv_pmos w=1u l=0.5u
+xmbn_copy midb_copy mid_copy 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmbp_copy midb_copy mid_copy vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xxp1_copy xk_copy 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xxp2_copy x_copy mid_copy xk_copy vdd sg13_lv_pmos w=0.5u l=0.13u
+xxn_copy x_copy 0 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xrp_copy runb_copy x_copy vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrn1_copy runb_copy mid_copy rx_copy 0 sg13_lv_nmos w=0.5u l=0.13u
+xrn2_copy rx_copy x_copy 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xrip_copy run_copy runb_copy vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrin_copy run_copy runb_copy 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * the two inverters
 xmn1_copy mid_copy bias_copy 0 0 sg13_lv_nmos w={wn1} l=0.13u ng=4
@@ -44,7 +57,9 @@ xms1_copy hm_copy out_copy ms_copy 0 sg13_lv_nmos w=1u l=0.13u
 xms2_copy ms_copy 0 0 0 sg13_lv_nmos w=1u l=0.13u
 xmp_copy ms_copy 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmf_copy hm_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xmr_copy hm_copy 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr1_copy mr1_copy 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr2_copy mr2_copy runb_copy mr1_copy vdd sg13_lv_pmos w=1u l=0.13u
+xmr3_copy hm_copy mid_copy mr2_copy vdd sg13_lv_pmos w=1u l=0.13u
 xmkp_copy hm_copy master_copy mkp_copy vdd sg13_lv_pmos w=0.5u l=0.13u
 xmkq_copy mkp_copy 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmkn_copy hm_copy master_copy mk_copy 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -57,14 +72,14 @@ xss3_copy ss2_copy 0 0 0 sg13_lv_nmos w=1.5u l=0.13u
 xsp1_copy ss1_copy 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsp2_copy ss2_copy 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsf_copy hb_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xsr_copy hb_copy 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsr1_copy sr1_copy master_copy vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsr2_copy hb_copy midb_copy sr1_copy vdd sg13_lv_pmos w=2u l=0.13u
 xskp_copy hb_copy hold_copy skp_copy vdd sg13_lv_pmos w=0.5u l=0.13u
 xskq_copy skp_copy 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xskn_copy hb_copy hold_copy sk_copy 0 sg13_lv_nmos w=0.5u l=0.13u
-xsks_copy sk_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xhn_copy hold_copy hb_copy 0 0 sg13_lv_nmos w=1u l=0.13u
+xsks_copy sk_copy master_copy 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xhn_copy hold_copy hb_copy 0 0 sg13_lv_nmos w=3u l=0.13u
 xhp_copy hold_copy hb_copy vdd vdd sg13_lv_pmos w=4u l=0.13u
-
 cwb_copy bias_copy 0 1f
 cwm_copy mid_copy 0 1f
 cwo_copy out_copy 0 2f

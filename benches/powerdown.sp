@@ -1,14 +1,15 @@
-susquad power-down: held state, restart, and the stop at four phases of en
+susquad power-down: held state, restart, the stop at four phases of en, and en again before sleep
 .include ../spice/susquad.spice
 .param vdd=1.2
 
 * four copies start from the operating point with en low, the long-held
 * state, come up at 1 ns and go down again 0.61 ns apart, which puts the stop
-* at four phases of clk0 and of fdiv
-.param trise=1n tfall=6.5n tstep=0.61n
+* at four phases of clk0 and of fdiv; a fifth stops with the first and comes
+* up again 4 ns later, after the stop and before sleep
+.param trise=1n tfall=8n tstep=0.61n trearm=4n
 
 * band, vctrl and end of the record, moved by make stop-slowest with tfall and tstep
-.param band=8 vlevel=0.9 tend=16n
+.param band=8 vlevel=0.9 tend=17.5n
 .func bit(k) {floor(band/pow(2,k)) - 2*floor(band/pow(2,k+1))}
 .csparam tend={tend}
 
@@ -22,6 +23,7 @@ ib1 vbias ibias1 20u
 ib2 vbias ibias2 20u
 ib3 vbias ibias3 20u
 ib4 vbias ibias4 20u
+ib5 vbias ibias5 20u
 
 * en through 50 ohm with 100 ps edges
 ven1 en1_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall} {vdd} {tfall+100p} 0)
@@ -31,7 +33,9 @@ ven4 en4_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall+3*tstep} {vdd} {tfall
 ren1 en1_src en1 50
 ren2 en2_src en2 50
 ren3 en3_src en3 50
+ven5 en5_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall} {vdd} {tfall+100p} 0 {tfall+trearm} 0 {tfall+trearm+100p} {vdd})
 ren4 en4_src en4 50
+ren5 en5_src en5 50
 
 * vctrl at 0.9 V, where the tuning branch would draw most
 vctrl vctrl_src 0 {vlevel}
@@ -72,6 +76,12 @@ cl4_90 c4_90 0 25f
 cl4_180 c4_180 0 25f
 cl4_270 c4_270 0 25f
 cl4_fdiv c4_fdiv 0 3f
+xip5 c5_0 c5_90 c5_180 c5_270 c5_fdiv vctrl ibias5 en5 b0 b1 b2 b3 vdd 0 susquad
+cl5_0 c5_0 0 25f
+cl5_90 c5_90 0 25f
+cl5_180 c5_180 0 25f
+cl5_270 c5_270 0 25f
+cl5_fdiv c5_fdiv 0 3f
 
 .control
 set wr_singlescale
@@ -83,5 +93,6 @@ wrdata powerdown_1.txt v(c1_0) v(c1_90) v(c1_180) v(c1_270) v(c1_fdiv) v(xip1.sl
 wrdata powerdown_2.txt v(c2_0) v(c2_90) v(c2_180) v(c2_270) v(c2_fdiv) v(xip2.sleep)
 wrdata powerdown_3.txt v(c3_0) v(c3_90) v(c3_180) v(c3_270) v(c3_fdiv) v(xip3.sleep)
 wrdata powerdown_4.txt v(c4_0) v(c4_90) v(c4_180) v(c4_270) v(c4_fdiv) v(xip4.sleep)
+wrdata powerdown_5.txt v(c5_0) v(c5_90) v(c5_180) v(c5_270) v(c5_fdiv) v(xip5.sleep)
 .endc
 .end

@@ -3,15 +3,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from susquad import settle, stop, waveform
+from susquad import settle, start, stop, waveform
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 # timing of benches/powerdown.sp, where make stop-slowest moves the stop later
 T_RISE = 1e-9
-T_FALL = float(os.environ.get("SIGNOFF_TFALL", 6.5e-9))
+T_FALL = float(os.environ.get("SIGNOFF_TFALL", 8e-9))
 T_STEP = float(os.environ.get("SIGNOFF_TSTEP", 0.61e-9))
+T_REARM = float(os.environ.get("SIGNOFF_TREARM", 4e-9))
 WINDOW = max(2.5e-9, 3 * T_STEP)
 LOW_LEVEL = 0.1
 DIVIDE = 4
@@ -64,7 +65,43 @@ for index, copy in enumerate(range(1, COPIES + 1)):
     else:
         print(f"# copy {copy}: sleep still low at the end of the record, {(time[-1] - t_stop) * 1e9:.2f} ns after en fell")
 
+# the restart's pulses, against the period before the stop, with fdiv at four of clk0's
+names = columns(1)
+time, waves = waveform.load(folder / "powerdown_1.txt", names)
+window = (T_FALL - WINDOW, T_FALL)
+periods = {name: stop.running_period(time, waves[name], *window, vdd, name) for name in names[:4]}
+periods[names[4]] = DIVIDE * periods[names[0]]
+restart_shape = (
+    start.narrowest_pulse_pct(time, waves, T_RISE, vdd, periods, T_FALL),
+    start.runt_count(time, waves, T_RISE, vdd, T_FALL),
+    start.in_phase_order(time, {name: waves[name] for name in names[:4]}, T_RISE, vdd, periods[names[0]], T_FALL),
+)
+
+# the fifth copy stops with the first and comes up again before sleep
+names = columns(5)
+sleep = "v(xip5.sleep)"
+time, waves = waveform.load(folder / "powerdown_5.txt", names + [sleep])
+t_rearm = T_FALL + T_REARM
+rises = waveform.crossings(time, waves[sleep], vdd / 2, "rise")
+if len(rises[(rises > T_FALL) & (rises < t_rearm)]):
+    print(f"# copy 5: sleep rose {(rises[rises > T_FALL][0] - T_FALL) * 1e9:.2f} ns after en fell, before en rose again")
+outputs = {name: waves[name] for name in names}
+periods = {name: start.settled_period(time, outputs[name], vdd, name) for name in names[:4]}
+periods[names[4]] = DIVIDE * periods[names[0]]
+rearm_shape = (
+    start.narrowest_pulse_pct(time, outputs, t_rearm, vdd, periods),
+    start.runt_count(time, outputs, t_rearm, vdd),
+    start.in_phase_order(time, {name: outputs[name] for name in names[:4]}, t_rearm, vdd, periods[names[0]]),
+)
+rearm_ns = settle.settle_time_ns(time, [outputs[name] for name in names[:4]], t_rearm, vdd)
+
 print(f"restart_ns = {restart:.4f}")
+print(f"rearm_ns = {rearm_ns:.4f}")
+print(f"restart_from_sleep_narrowest_pct = {restart_shape[0]:.2f}")
+print(f"rearm_narrowest_pct = {rearm_shape[0]:.2f}")
+print(f"restart_narrowest_pct = {min(restart_shape[0], rearm_shape[0]):.2f}")
+print(f"restart_runts = {restart_shape[1] + rearm_shape[1]}")
+print(f"restart_order = {int(restart_shape[2] and rearm_shape[2])}")
 print(f"narrowest_pct = {narrowest:.2f}")
 print(f"stop_ns = {low_ns:.4f}")
 print(f"stop_periods = {low_periods:.2f}")

@@ -282,3 +282,70 @@ are kept in the same table.
        less than 0.001 degree.
      - tuned bench, phase_error_mismatch and mismatch_frequency rows; the
        note on sign-off time
+   * - DR22
+     - The start was not as clean as the stop. The holds were released as
+       en rose, while kick still held the ring, so all four outputs rose
+       together and then followed their first stages through the ring's
+       first cycles, while bias recovered from the step of the ring nodes'
+       mean. Narrowest pulse after en rose, from cold at typical, 14.2% of
+       the period, with runts at slow and fast.
+     - a clock tree behind the IP would see short pulses and runts at
+       every enable
+     - Each output is held while the ring starts and released at the start
+       of a low half by its own flip-flop, clocked by its first stage, a
+       cycle and a half after kick falls. The restart boost in the V-to-I
+       went from 4u to 3u, because it left the mirror gate below its
+       operating point and the ring 13 to 21% fast in its first cycles at
+       typical and fast (note on short pulses at the start).
+     - start_pulse, start_runts, start_order, restart_pulse,
+       restart_runts and restart_order rows at three corners
+   * - DR24
+     - A start that waits for bias to settle through the rppd did not fit
+       in 5 ns at slow.
+     - blocks the start-up row at slow
+     - A long, weak transmission gate across the rppd holds bias near the
+       trip point while kick is high and opens at the first rise of mid
+       after kick falls, where bias is at the trip point. A strong bypass
+       kept on through the first cycles shifted the duty by a few points
+       when it opened, since its own high-pass sets a different
+       equilibrium. Start-up at slow takes 4.10 ns from cold and from the
+       latch.
+     - startup and powerdown benches at three corners, startup and restart
+       rows
+   * - DR25
+     - With every release clocked, nothing could release the holds, since
+       the buffers' stop is fdiv's hold and the prescaler is clocked from
+       the held clk0.
+     - blocks the start as written
+     - fdiv's hold is cleared as en rises. A buffer's first latch lets go
+       only while mid is low, run is high and stop is low, so a cleared
+       stop releases each output at its own edge, also after a stop that
+       en ends before sleep.
+     - powerdown bench: restart from power-down, and a fifth copy whose en
+       rises again 4 ns after it falls (restart_pulse, restart_runts and
+       restart_order rows)
+   * - DR26
+     - Power-up with en high left the holds unset.
+     - the start rule from cold
+     - kick sets every hold and forces the prescaler and the dummy loads,
+       as sleep did. This does not close the case: during a 2 ns vdd ramp
+       with en tied high kick is not high, because vring follows vdd and
+       kick's gate has no defined output until vdd passes about 0.8 V. At
+       slow fdiv makes a runt during the ramp, and at fast the four
+       outputs rise together as the ramp ends. A supply detector and a
+       Schmitt trigger for kick were tried and recorded; a power-on detector
+       with its own reference is the likely fix.
+     - startup bench, ramp copy: ramp_pulse, ramp_runts and ramp_order
+       rows; ramp_runts and ramp_order open in signoff/pending
+   * - DR28
+     - en falling changed the band in the middle of the stop, since en low
+       reset band_search at once and put band 1000 on the bank while the
+       outputs still ran.
+     - blocks the stop row wherever the band is not 1000
+     - en reaches band_search's reset through its two-flop synchroniser, so
+       the band changes 10 to 20 ns after en falls, after the stop and with
+       sleep; rst_n still resets at once. This needs clk_ref running as en
+       falls. The logic bench's model follows the synchroniser, and two
+       cases drop en 0.6 ns before and after a clk_ref edge after done.
+     - stop_band bench (band_search in d_cosim driving band 1111, three
+       corners): stop_band_pulse and stop_band_hold rows; logic bench

@@ -36,18 +36,19 @@ def plot_bands(runs, output):
 
 
 def plot_startup(runs, output):
-    figure, axes = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True)
+    figure, axes = plt.subplots(3, 1, figsize=(8, 6.2), sharex=True)
     folder = runs / "startup" / "typ"
-    for axis, (case, prefix) in zip(axes, (("latched", "l"), ("cold", "c"))):
-        names = [f"v({prefix}{phase})" for phase in (0, 90, 180, 270)]
+    cases = (("latched", "l", "latched"), ("cold", "c", "cold"), ("ramp", "r", "vdd ramp"))
+    for axis, (case, prefix, label) in zip(axes, cases):
+        names = [f"v({prefix}{phase})" for phase in (0, 90, 180, 270)] + [f"v({prefix}fdiv)"]
         time, columns = waveform.load(folder / f"startup_{case}.txt", names)
-        for name, phase in zip(names, ("clk0", "clk90", "clk180", "clk270")):
-            axis.plot(time * 1e9, columns[name], label=phase, linewidth=0.9)
-        axis.set_ylabel(f"{case} (V)")
+        for name, phase in zip(names, ("clk0", "clk90", "clk180", "clk270", "fdiv")):
+            axis.plot(time * 1e9, columns[name], label=phase, linewidth=0.9, linestyle="--" if phase == "fdiv" else "-")
+        axis.set_ylabel(f"{label} (V)")
         axis.grid(alpha=0.3)
-    axes[0].legend(loc="lower right", ncol=4, fontsize=8)
-    axes[1].set_xlabel("time after en (ns)")
-    axes[1].set_xlim(0, 6)
+    axes[0].legend(loc="lower right", ncol=5, fontsize=7)
+    axes[2].set_xlabel("time after en rises, or after vdd starts its 2 ns ramp with en tied high (ns)")
+    axes[2].set_xlim(0, 7)
     figure.suptitle("start-up at typical, band 1000, vctrl 0.7 V, extracted core")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
@@ -86,21 +87,36 @@ def plot_mismatch(runs, output):
 
 
 def plot_modes(runs, output):
-    # copy 2 of the powerdown bench: restart at 1 ns, en falls at 7.11 ns
+    # copy 2 of the powerdown bench: restart at 1 ns, en falls at 8.61 ns; and the stop_band bench
     folder = runs / "powerdown" / "typ"
+    labels = ("clk0", "clk90", "clk180", "clk270", "fdiv")
     names = [f"v(c2_{output})" for output in ("0", "90", "180", "270", "fdiv")]
     time, columns = waveform.load(folder / "powerdown_2.txt", names)
-    figure, axes = plt.subplots(2, 1, figsize=(8, 4.5), sharey=True)
-    for axis, (start, stop, title) in zip(axes, ((0.5, 4.5, "restart, en rises at 1 ns"), (6.5, 10.5, "stop, en falls at 7.11 ns"))):
+    figure, axes = plt.subplots(3, 1, figsize=(8, 6.6))
+    for axis, (start, stop, title) in zip(axes, ((0.5, 5.5, "restart from power-down, en rises at 1 ns"), (8, 12, "stop on band 1000, en falls at 8.61 ns"))):
         shown = (time >= start * 1e-9) & (time <= stop * 1e-9)
-        for name, label in zip(names, ("clk0", "clk90", "clk180", "clk270", "fdiv")):
+        for name, label in zip(names, labels):
             axis.plot(time[shown] * 1e9, columns[name][shown], label=label, linewidth=0.9, linestyle="--" if label == "fdiv" else "-")
         axis.set_title(title, fontsize=9)
+    names = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(fdiv)"]
+    bits = ["v(b3)", "v(b2)", "v(b1)", "v(b0)"]
+    time, columns = waveform.load(runs / "stop_band" / "typ" / "stop_band.txt", names + bits)
+    shown = (time >= 24e-9) & (time <= time[-1])
+    axis = axes[2]
+    for name, label in zip(names, labels):
+        axis.plot(time[shown] * 1e9, columns[name][shown], label=label, linewidth=0.9, linestyle="--" if label == "fdiv" else "-")
+    code = sum((columns[bit] > CORNERS["typ"] / 2).astype(int) << (3 - k) for k, bit in enumerate(bits))
+    band_axis = axis.twinx()
+    band_axis.step(time[shown] * 1e9, code[shown], where="post", color="black", linewidth=1.2)
+    band_axis.set_ylim(-1, 17)
+    band_axis.set_ylabel("band")
+    axis.set_title("stop with band_search driving band 1111, en falls at 26.5 ns", fontsize=9)
+    for axis in axes:
         axis.set_ylabel("V")
         axis.grid(alpha=0.3)
     axes[0].legend(loc="upper right", ncol=5, fontsize=7)
-    axes[1].set_xlabel("time (ns)")
-    figure.suptitle("power-down bench at typical, band 1000, vctrl 0.9 V, extracted core")
+    axes[2].set_xlabel("time (ns)")
+    figure.suptitle("power-down and stop_band benches at typical, vctrl 0.9 and 0.7 V, extracted core")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -14,7 +14,6 @@ module band_search #(
   output logic       done
 );
 
-  logic       reset_request_n;
   logic       reset_meta;
   logic       reset_n;
   logic       force_meta;
@@ -29,17 +28,18 @@ module band_search #(
   logic [6:0] edge_count;
   logic       fast;
 
-  // reset and force synchroniser, en low holds the search in reset
-  assign reset_request_n = rst_n & en;
-
-  always_ff @(posedge clk_ref or negedge reset_request_n)
-    if (!reset_request_n) begin
+  // reset and force synchroniser. rst_n resets at once. en low reaches the
+  // reset through the two flops, 10 to 20 ns after it falls, so the band holds
+  // until the outputs have stopped (at most about 6.4 ns) and steps to 1000
+  // with the IP asleep; this needs clk_ref running while en falls
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
       reset_meta <= 1'b0;
       reset_n    <= 1'b0;
       force_meta <= 1'b0;
       forced     <= 1'b0;
     end else begin
-      reset_meta <= 1'b1;
+      reset_meta <= en;
       reset_n    <= reset_meta;
       force_meta <= band_force;
       forced     <= force_meta;

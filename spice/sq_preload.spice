@@ -1,4 +1,4 @@
-.subckt sq_preload clk sleep vdd vss
+.subckt sq_preload clk kick vdd vss
 
 * copy of the prescaler's first divide-by-2, same sizes and names
 * The whole stage is copied and left dividing, so that the four clocked devices see the same source and drain waveforms as in sq_prescaler. Tying them to the rails left clk about 1 ps late at ss.
@@ -11,7 +11,7 @@ xmn2b s1y clk vss vss sg13_lv_nmos w=0.8u l=0.13u ; copy, clocked
 xmp3 q1 s1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; copy
 xmn3a q1 s1b s1z vss sg13_lv_nmos w=1.2u l=0.13u ; copy
 xmn3b s1z clk vss vss sg13_lv_nmos w=1.2u l=0.13u ; copy, clocked
-xfq1 q1 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ; copy, q1 low while asleep
+xfq1 q1 kick vss vss sg13_lv_nmos w=0.3u l=0.13u ; copy, q1 low while kick is high
 
 * second-stage gates on q1, tied to the rails
 xmp4b vdd q1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; as xmp4b

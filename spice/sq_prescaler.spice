@@ -1,4 +1,4 @@
-.subckt sq_prescaler clk fdiv en sleep holdf vdd vss
+.subckt sq_prescaler clk fdiv en sleep kick holdf vdd vss
 
 * first divide-by-2, clocked by clk
 xmp1a s1x q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; series pmos pair must pull s1a high within half a 3.6 GHz period
@@ -22,13 +22,15 @@ xmp6 q2 s2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; drives the output gate and its
 xmn6a q2 s2b s2z vss sg13_lv_nmos w=0.5u l=0.13u ; as above
 xmn6b s2z q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as above
 
-* dynamic nodes forced while asleep
-* the clock is held low by then, so q1's and q2's own paths are both off and
-* the forces meet no fight; left alone they leak to mid-rail at 105 C
-xfq1 q1 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
-xfq2 q2 awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsp awake sleep vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xsn awake sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+* dynamic nodes forced while kick is high
+* kick is high while the ring is held, asleep or not yet up, so fdiv starts low
+* with clk0's first pulse; clk0 is held low by then, so q1's and q2's own paths
+* are both off and the forces meet no fight. Left alone they leak to mid-rail
+* at 105 C
+xfq1 q1 kick vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
+xfq2 q2 kickb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+xsp kickb kick vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; minimum
+xsn kickb kick vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
 
 * output nor, fdiv = not q2 unless held
 xmpo1 fo holdf vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; series pair at 1.5x the old inverter's 1u for two synchroniser clock pins and their wire

@@ -16,8 +16,8 @@ xbuf270 p270 clk270 holdf sleep kick vdd vss sq_outbuf
 
 * prescaler on clk0, its input stage copied on the others
 * fdiv is held first, so that clk0 still runs until it falls
-xdiv clk0 fdiv en sleep holdf vdd vss sq_prescaler
-xload90 clk90 sleep vdd vss sq_preload
-xload180 clk180 sleep vdd vss sq_preload
-xload270 clk270 sleep vdd vss sq_preload
+xdiv clk0 fdiv en sleep kick holdf vdd vss sq_prescaler
+xload90 clk90 kick vdd vss sq_preload
+xload180 clk180 kick vdd vss sq_preload
+xload270 clk270 kick vdd vss sq_preload
 .ends

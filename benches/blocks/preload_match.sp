@@ -21,7 +21,7 @@ cring_dummy ring_dummy 0 20f
 * clk0 with the prescaler, as in the core
 xbuf_div ring_div clk_div 0 0 0 vdd 0 sq_outbuf
 cclk_div clk_div 0 25f
-xdiv clk_div fdiv vdd 0 holdf_div vdd 0 sq_prescaler
+xdiv clk_div fdiv vdd 0 0 holdf_div vdd 0 sq_prescaler
 xsync_a qa qna fdiv 0 vdd vdd 0 sg13g2_dfrbp_1
 xsync_b qb qnb fdiv 0 vdd vdd 0 sg13g2_dfrbp_1
 cwire fdiv 0 3f

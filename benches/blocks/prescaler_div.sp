@@ -18,7 +18,7 @@ cring_lo ring_lo 0 20f
 xbuf_lo ring_lo clk_lo 0 0 0 vdd 0 sq_outbuf
 cclk_lo clk_lo 0 25f
 vdd_lo vdd_lo 0 {vdd}
-xdiv_lo clk_lo fdiv_lo vdd_lo 0 holdf_div_lo vdd_lo 0 sq_prescaler
+xdiv_lo clk_lo fdiv_lo vdd_lo 0 0 holdf_div_lo vdd_lo 0 sq_prescaler
 xsync_lo_a qa_lo qna_lo fdiv_lo 0 vdd vdd 0 sg13g2_dfrbp_1
 xsync_lo_b qb_lo qnb_lo fdiv_lo 0 vdd vdd 0 sg13g2_dfrbp_1
 cwire_lo fdiv_lo 0 3f
@@ -29,7 +29,7 @@ cring_mid ring_mid 0 20f
 xbuf_mid ring_mid clk_mid 0 0 0 vdd 0 sq_outbuf
 cclk_mid clk_mid 0 25f
 vdd_mid vdd_mid 0 {vdd}
-xdiv_mid clk_mid fdiv_mid vdd_mid 0 holdf_div_mid vdd_mid 0 sq_prescaler
+xdiv_mid clk_mid fdiv_mid vdd_mid 0 0 holdf_div_mid vdd_mid 0 sq_prescaler
 xsync_mid_a qa_mid qna_mid fdiv_mid 0 vdd vdd 0 sg13g2_dfrbp_1
 xsync_mid_b qb_mid qnb_mid fdiv_mid 0 vdd vdd 0 sg13g2_dfrbp_1
 cwire_mid fdiv_mid 0 3f
@@ -40,7 +40,7 @@ cring_hi ring_hi 0 20f
 xbuf_hi ring_hi clk_hi 0 0 0 vdd 0 sq_outbuf
 cclk_hi clk_hi 0 25f
 vdd_hi vdd_hi 0 {vdd}
-xdiv_hi clk_hi fdiv_hi vdd_hi 0 holdf_div_hi vdd_hi 0 sq_prescaler
+xdiv_hi clk_hi fdiv_hi vdd_hi 0 0 holdf_div_hi vdd_hi 0 sq_prescaler
 xsync_hi_a qa_hi qna_hi fdiv_hi 0 vdd vdd 0 sg13g2_dfrbp_1
 xsync_hi_b qb_hi qnb_hi fdiv_hi 0 vdd vdd 0 sg13g2_dfrbp_1
 cwire_hi fdiv_hi 0 3f

@@ -247,8 +247,31 @@ module search_case #(
     return count;
   endfunction
 
+  // en as the reset sees it: it rises with en, and falls at the second clk_ref edge
+  // after en falls, when the synchroniser passes it on. An en low shorter than that
+  // is not modelled, and no case makes one.
+  logic en_reset = 1'b0;
+  int   en_reset_edge = -1;
+
+  always @(posedge en) begin
+    en_reset = 1'b1;
+    en_reset_edge = -1;
+  end
+
+  always @(negedge en)
+    if ($realtime > 0.0) begin
+      check_phase("en fall");
+      en_reset_edge = next_edge($realtime) + 1;
+    end
+
+  always @(posedge clk_ref)
+    if (en_reset_edge >= 0 && edge_number($realtime) == en_reset_edge) begin
+      en_reset = 1'b0;
+      en_reset_edge = -1;
+    end
+
   // expected search
-  wire        request = rst_n & en;
+  wire        request = rst_n & en_reset;
   wire        search_request = request & ~band_force;
   wire        force_request = request & band_force;
   logic [3:0] expected_band = 4'b1000;
@@ -476,7 +499,7 @@ module search_tb;
   localparam int SETS = 3;
   localparam int STEPS = 5;
   localparam int GRID = SETS * 16 * STEPS;
-  localparam int EXTRA = 33;
+  localparam int EXTRA = 35;
   localparam int CASES = GRID + EXTRA;
 
   logic [CASES-1:0] finished;
@@ -571,6 +594,15 @@ module search_tb;
   search_case #(.INDEX(GRID + 18), .SET(1), .BAND(7), .GHZ(1.98), .PHASE_NS(8.129), .EN_RISE_NS(12.7), .RST_RISE_NS(33.4),
                 .EN_DROP_NS(512.2), .EN_RAISE_NS(560.5))
     drop_after_done (.finished(finished[GRID + 18]), .failed(failed[GRID + 18]), .answer(answer[GRID + 18]));
+
+  // en falling 0.6 ns before and 0.6 ns after a clk_ref edge, after done on band 7, so
+  // the band holds for the shortest (10.6 ns) and the longest (19.4 ns) time
+  search_case #(.INDEX(GRID + 33), .SET(1), .BAND(7), .GHZ(1.98), .PHASE_NS(3.0), .EN_RISE_NS(15.5), .RST_RISE_NS(35.4),
+                .EN_DROP_NS(512.4), .EN_RAISE_NS(560.5))
+    hold_shortest (.finished(finished[GRID + 33]), .failed(failed[GRID + 33]), .answer(answer[GRID + 33]));
+  search_case #(.INDEX(GRID + 34), .SET(1), .BAND(7), .GHZ(1.98), .PHASE_NS(3.0), .EN_RISE_NS(15.5), .RST_RISE_NS(35.4),
+                .EN_DROP_NS(513.6), .EN_RAISE_NS(560.5))
+    hold_longest (.finished(finished[GRID + 34]), .failed(failed[GRID + 34]), .answer(answer[GRID + 34]));
 
   // rst_n pulsed low during bit 2, with the ring running
   search_case #(.INDEX(GRID + 19), .SET(2), .BAND(10), .GHZ(2.00), .PHASE_NS(3.585), .EN_RISE_NS(11.6), .RST_RISE_NS(31.2),

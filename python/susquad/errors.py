@@ -23,3 +23,7 @@ class BandTableError(MeasurementError):
 
 class StopError(MeasurementError):
     pass
+
+
+class StartError(MeasurementError):
+    pass

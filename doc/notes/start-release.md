@@ -1,0 +1,46 @@
+# Short pulses at the start
+
+## Symptom
+The outputs were released as en rose, while kick still held the ring, and then followed the first stages through the ring's first cycles. In the startup bench's own waveforms at typical (extracted core, trial run of the landed design), the narrowest pulse after en rose was 14.2% of the settled period from cold and 30.7% from the latch, and 20.9% and 20.9% from cold at slow and fast, with a runt from cold at slow and two from the latch at fast. The first rises did not come in phase order.
+
+## Causes
+Three things shape the first cycles, and the first two were only seen by measurement:
+
+- The release. Each hold was reset as en rose, so an output followed its first stage from whatever state the ring was in, and all four rose together while the bypass had each first stage on its trip point.
+- The bias step. Kick holds the ring nodes near vss, and the bypass puts bias on the trip point there. When the ring starts, the nodes' mean steps to about 0.45 V and the coupling capacitor carries 80% of it onto bias, which the rppd restores over about 2 ns. A bypass kept on while the ring runs has an equilibrium of its own, a few points of duty from the rppd's, because its strong high-pass changes bias's waveform, so opening it leaves an offset that the rppd again restores over about 2 ns.
+- The frequency. The V-to-I's restart boost pulls the mirror gate about 60 mV below its operating point before kick falls, and the mirror's input diode restores it over about 2 ns (about 2 pF of gate on a diode of about 1 mS). The ring's period is 0.79 to 0.87 of its settled value in the first cycles at typical and fast, so even a 50% duty gives a pulse of about 42% of the settled period. At slow the mirror runs in triode and the first cycles are within 5% of the settled period.
+
+## Attempts
+Trial decks of the startup bench (cold and latched copies, extracted core, blocks as schematics), run while the circuits were designed. Narrowest pulse of clk0 to clk270 after en rises, in percent of the settled period, worst of the cold and latched copies, and the latest first rise at slow, which sets the start-up row there.
+
+| Release and bypass | Boost | typ | slow | fast | Latest first rise at slow |
+|---|---|---|---|---|---|
+| at en, bypass while kick is high (the landed design) | 4u | 14.2 | 20.9 | 20.9 | 2.46 ns |
+| at the first rise of mid after kick falls, n bypass until then; the release took 400 ps to turn the head on at slow | 4u | 36.4 | 35.2 | not run | 3.81 ns |
+| as above, release path widened (hold inverter n 3u, second latch's reset 2u) | 4u | 37.6 | 42.2 | not run | 3.80 ns |
+| two stages: bypass off at the first rise, release at the second | 4u | 40.1 | 43.2 | 38.3 | 4.50 ns |
+| one stage, bypass a transmission gate | 4u | 37.9 | 41.4 | 36.6 | 3.83 ns |
+| one stage, bypass gates ramped by ideal sources over 1 ns from kick's fall | 4u | 39.6 | not run | 40.6 | not run |
+| one stage, boost stopped once vring passes about 0.35 V by a gate of its own | 4u | 38.9 | 41.8 | 39.2 | 5.04 ns |
+| one stage, transmission gate | 2u | 40.1 | 42.0 | 41.3 | 4.57 ns |
+| one stage, long weak transmission gate (n 0.3u, p 1u, both 0.5u long) | 4u | 41.8 | not run | 40.8 | not run |
+| one stage, long weak transmission gate | 2u | 43.4 | 45.1 | 44.1 | 4.49 ns |
+| one stage, long weak transmission gate (as built) | 3u | 42.5 | 45.3 | 42.4 | 4.10 ns |
+
+The boost stopped by vring did not help, because the mirror gate overshoots before vring starts to rise. A weaker boost leaves the mirror gate above its operating point when kick falls, so the ring starts slow and speeds up, and the pulses grow; 2u gave the best pulses but started the latched copy at slow 0.4 ns later than 3u. 3u keeps the slow start at the plan's budget of about 4.1 ns.
+
+## Fix
+Each buffer runs its own start sequence, clocked by its first stage (mid). While kick is high every hold is set, the sequence is reset and a long, weak transmission gate across the rppd holds bias near the first stage's trip point. Once kick has fallen, x rises in a low half of mid and run at mid's next rise, which opens the bypass at an edge of mid, where bias is at the trip point. The hold's first latch lets go in the next low half of mid, and only once run is high and stop low; the second latch follows while mid is high, so the output is released at the start of a low half and its first pulse is whole. The release path (second latch's reset 2u, hold inverter's n 3u) turns the 20u head on within a low half at slow. kick also forces the prescaler's and the dummy loads' dynamic nodes, so fdiv is low until clk0's first pulse. fdiv's own hold is still cleared as en rises, which is clean because clk0 is held low then.
+
+The release takes about a cycle and a half after kick falls. Start-up from cold and from the latch takes 2.65, 4.10 and 1.80 ns at typical, slow and fast, and restart from power-down 2.22 ns at typical (startup and powerdown benches, trial runs with `signoff sim` on the extracted core), against 1.47, 2.96, 1.34 and 1.39 ns before. A stop followed by en rising 4 ns later, before sleep, releases each output at its own edge too (powerdown bench, fifth copy), because the clocked release needs only stop low and run high.
+
+kick sets the holds, so it must never rise on a running ring. Its threshold on vring is 0.46, 0.48 and 0.41 V at typical, slow and fast, and vring on band 15 stays at or above 0.78, 0.81 and 0.74 V through a vctrl step from 0.9 to 0.5 V (kick bench, trial runs), a margin of at least 0.32 V.
+
+## Open: vdd ramping with en high
+With en tied to a supply that ramps from 0 in 2 ns, the start is clean at typical, but at slow fdiv makes one runt during the ramp and at fast the four outputs rise together as the ramp ends and clk90 and fdiv make a runt each (startup bench, ramp copy). kick is not high during the ramp: awake follows vdd, vring follows vdd at about 0.45 of it, and kick's gate has no defined output until vdd passes about 0.8 V, so the holds are not set; at slow kick and the boost also settle together at a level between the rails for about 1.5 ns after the ramp. Three recorded attempts:
+
+1. Kick sets every hold and forces the prescaler, as the plan gives (as built): one fdiv runt at slow, two runts and the first rises out of order at fast; narrowest pulse 44.2, 41.2 and 40.3%.
+2. A supply detector in kick's gate. One that trips at an n threshold changed nothing at slow (the fdiv runt stayed). One that trips at an n and a p threshold tripped at 0.98, 1.17 and 0.62 V at typical, slow and fast in a DC sweep, above the 1.08 V supply at slow, so the IP would never start there.
+3. A Schmitt trigger on vring for kick (0.59 to 0.62 V rising, 0.33 to 0.38 V falling): it powers up in either state, so at slow kick fell with vring at 0.42 V and rose again 1.5 ns later; two fdiv runts at slow and one at typical, and the latched start at slow moved to 4.8 ns.
+
+A power-on detector with a reference of its own is the likely fix. The ramp rows stay open in signoff/pending with these figures.
