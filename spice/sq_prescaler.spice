@@ -23,10 +23,8 @@ xmn6a q2 s2b s2z vss sg13_lv_nmos w=0.5u l=0.13u ; as above
 xmn6b s2z q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as above
 
 * dynamic nodes forced while kick is high
-* kick is high while the ring is held, asleep or not yet up, so fdiv starts low
-* with clk0's first pulse; clk0 is held low by then, so q1's and q2's own paths
-* are both off and the forces meet no fight. Left alone they leak to mid-rail
-* at 105 C
+* clk0 is held low then, so the forces meet no fight. Left alone the nodes leak
+* to mid-rail at 105 C
 xfq1 q1 kick vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
 xfq2 q2 kickb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
 xsp kickb kick vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; minimum

@@ -34,7 +34,7 @@ xsw pin awake sum vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 3 ns at slow to slew it to the mirror's threshold; this pulls it down until
 * the rail is up. It leaves the mirror gate below its operating point, which
 * the diode restores over about 2 ns, so the ring starts fast
-xboost sum kick vss vss sg13_lv_nmos w=3u l=0.13u ; 4u left the ring 13% fast after the start at typical, 2u started 0.4 ns later at slow
+xboost sum kick vss vss sg13_lv_nmos w=3u l=0.13u ; overshoot at 4u, slow start at 2u
 
 * fixed branch, 4 x ibias
 xnf sum ibias vss vss sg13_lv_nmos w=8u l=1u ng=4

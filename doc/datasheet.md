@@ -22,7 +22,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 |---|---|---|
 | clk_ref | input | 100 MHz reference |
 | rst_n | input | asynchronous reset, active low |
-| en | input | low acts exactly as rst_n low, band_force included |
+| en | input | low acts as rst_n low, band_force included, once it has passed the two-flop synchroniser: the band holds for 10 to 20 ns after en falls, through the stop |
 | fdiv | input | the prescaler's output |
 | band_force | input | high applies band_in and holds done high; its fall starts a fresh search |
 | band_in[3:0] | input | band applied while band_force is high |
@@ -31,7 +31,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 
 ## Operation
 
-When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, and a device across each buffer's rppd puts its bias on the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. All four outputs reach 90% of their swing within 2.96 ns at every corner (1.47 ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
+When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.10 ns at every corner (2.65 ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
 
 rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 40 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
@@ -49,13 +49,13 @@ The count registers reach the clk_ref domain without a synchroniser. They stop t
 
 | Check | Result | Run |
 |---|---|---|
-| Self-checking bench around the real-number model, 273 cases | 0 failures | logic bench (benches/logic/search_tb.sv) |
+| Self-checking bench around the real-number model, 275 cases | 0 failures | logic bench (benches/logic/search_tb.sv) |
 | Outputs known from the first clk_ref edge after rst_n falls, 14 cases, fdiv stopped, from the model or free-running, band_force high and low | 0 unknown samples of 1997 | logic bench (benches/logic/reset_tb.sv) |
-| Worst setup slack, slow and fast Liberty, 5% derate | 0.0343 ns (slow) | flow bench |
-| Worst hold slack, slow and fast Liberty, 5% derate | 0.1161 ns (fast) | flow bench |
+| Worst setup slack, slow and fast Liberty, 5% derate | 0.0102 ns | flow bench |
+| Worst hold slack, slow and fast Liberty, 5% derate | 0.1005 ns | flow bench |
 | Violations after detailed routing | 0 | flow bench |
 
-The search bench sets the model so that each band in turn is the answer at 1.95, 1.975, 2.000, 2.025 and 2.05 GHz, with three sets of band steps (15% to 4.8%, 6.2% to 3.3% and 1.7% to 1.4%). It adds rings too slow on every band (answer band 0) and too fast on every band (band 15), rst_n released before and after en, en dropped during the search and after done, and a reset pulse during a bit. The forced-band cases force the band before reset release, during each of the four bits and after done, change band_in twice while forced, release the force to a fresh search that must end on the unforced answer, drop en while forced and raise it again, pulse rst_n while forced, and release the force while en is low. Each case computes its expected answer from the model's own edge times and the count rule, checks band and done at every reference period, checks that done rises once at its stated time, and holds band for 100 periods after done.
+The search bench sets the model so that each band in turn is the answer at 1.95, 1.975, 2.000, 2.025 and 2.05 GHz, with three sets of band steps (15% to 4.8%, 6.2% to 3.3% and 1.7% to 1.4%). It adds rings too slow on every band (answer band 0) and too fast on every band (band 15), rst_n released before and after en, en dropped during the search and after done (twice with en falling 0.6 ns before and after a clk_ref edge, the shortest and longest hold of the band), and a reset pulse during a bit. The bench's model takes en's fall at the second clk_ref edge after it, as the synchroniser does. The forced-band cases force the band before reset release, during each of the four bits and after done, change band_in twice while forced, release the force to a fresh search that must end on the unforced answer, drop en while forced and raise it again, pulse rst_n while forced, and release the force while en is low. Each case computes its expected answer from the model's own edge times and the count rule, checks band and done at every reference period, checks that done rises once at its stated time, and holds band for 100 periods after done.
 
 The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search on ihp-sg13g2 with clk_ref at 10 ns and fdiv at 1.25 ns (3.0 GHz at most during the search, divided by 4), then OpenSTA on the routed netlist and its parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner at a time. The counter is synthesised as its own module, because flat synthesis shared its increment with the edge sum and missed the fdiv period. band_force and band_in are constrained as asynchronous inputs with one reference period from a clk_ref edge and no hold check. Placement density is 0.65, because the fall counter's setup slack at slow moves by a few tens of picoseconds with it (-0.027 ns at 0.55, 0.001 ns at 0.6).
 
@@ -69,27 +69,49 @@ The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search 
 
 ### Power-down
 
-When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes about five ring periods after en falls, up to four for fdiv and one for the buffers. On band 8 at vctrl 0.9 V the last output is within 0.1 V of vss 5.7 periods after en falls at every corner (2.31, 3.23 and 1.86 ns at typical, slow and fast), and sleep follows at least 4.78 ns later at typical and 3.70 ns later at fast (at slow the record ends before sleep rises), in the powerdown bench of the sign-off run on the extracted core. The 5 ns stop time in the table below holds there only. At the lowest running frequency, band 15 at vctrl 0.5 V at slow and 0 C, every pulse is still at least 48.8% of its period, the last output is within 0.1 V of vss 6.77 ns (5.1 periods) after en falls, and sleep follows 2.74 ns later (`make stop-slowest`, the powerdown bench with en falling from 12 to 18 ns, extracted core).
+When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes about five ring periods after en falls, up to four for fdiv and one for the buffers. On band 8 at vctrl 0.9 V the last output is within 0.1 V of vss at most 5.7 periods after en falls at every corner (2.01, 3.21 and 1.84 ns at typical, slow and fast), and sleep follows at least 4.98 ns later at typical and 3.64 ns later at fast (at slow the record ends before sleep rises in three of the four copies), in the powerdown bench of the sign-off run on the extracted core. The 5 ns stop time in the table below holds there only. At the lowest running frequency, band 15 at vctrl 0.5 V at slow and 0 C, every pulse is still at least 48.8% of its period, the last output is within 0.1 V of vss 6.77 ns (5.1 periods) after en falls, and sleep follows 2.74 ns later (`make stop-slowest`, the powerdown bench with en falling from 12 to 18 ns, extracted core).
 
-About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep. sleep cuts the V-to-I's input branches and its cascode bias, pulls the mirror gate to vdd and vring and vcas to vss, opens each buffer's self-bias path and clamps its bias to vss, forces the dynamic nodes of the prescaler and its dummy loads, and sets every hold latch. The held state is therefore the only operating point with en low, also for an IP that has never run. ibias stays driven, and its 20 uA flows to vss through the bias diode, not from vdd. The kit's models give an off sg13_lv NMOS at fast about 17 nA an um and a PMOS about 0.1 nA an um, so the fast figure comes mainly from the NMOS devices that see the supply. The split by device was not measured.
+band_search takes en's fall through its two-flop synchroniser, so the band stays on the bank until 10 to 20 ns after en falls and only then returns to 1000, with the outputs held and the IP asleep. With band_search itself driving band 1111 at vctrl 0.7 V, every pulse after en falls is at least 48.4% of the running period and the band changes at least 10.7 ns after the last output is held (stop_band bench, three corners, sign-off run). Before, en low reset band_search at once and the bank stepped to band 1000 during the stop (design review, DR28). The synchroniser needs clk_ref running while en falls; rst_n still resets at once.
+
+About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep. sleep cuts the V-to-I's input branches and its cascode bias, pulls the mirror gate to vdd and vring and vcas to vss, and opens each buffer's self-bias path and clamps its bias to vss. kick rises with sleep, and kick forces the dynamic nodes of the prescaler and its dummy loads and sets every hold latch. The held state is therefore the only operating point with en low, also for an IP that has never run. ibias stays driven, and its 20 uA flows to vss through the bias diode, not from vdd. The kit's models give an off sg13_lv NMOS at fast about 17 nA an um and a PMOS about 0.1 nA an um, so the fast figure comes mainly from the NMOS devices that see the supply. The split by device was not measured.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.029 uA | 0.003 uA | 2.27 uA | poweroff bench |
+| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.030 uA | 0.003 uA | 2.36 uA | poweroff bench |
 | Highest level of any output, en low | at most 0.1 V | 0.000 V | 0.000 V | 0.000 V | poweroff bench |
-| Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.3% | 48.2% | 48.8% | powerdown bench |
-| Every output within 0.1 V of vss after en falls | at most 5 ns | 2.30 ns | 3.23 ns | 1.85 ns | powerdown bench |
-| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 1.39 ns | 2.80 ns | 0.72 ns | powerdown bench |
+| Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.3% | 48.1% | 48.6% | powerdown bench |
+| Every output within 0.1 V of vss after en falls | at most 5 ns | 2.01 ns | 3.21 ns | 1.84 ns | powerdown bench |
+| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 2.22 ns | 3.35 ns | 1.64 ns | powerdown bench |
+| Narrowest pulse after en rises, from the held state and after a stop that en ends before sleep, share of the running period | at least 40% | 44.8% | 42.2% | 44.6% | powerdown bench |
+| Runts after en rises, from the held state and after a stop that en ends before sleep | none | 0 | 0 | 0 | powerdown bench |
+| Narrowest pulse after en falls, band_search driving band 1111 | at least 40% | 48.6% | 48.4% | 48.9% | stop_band bench |
+| Time from the last output held to the band's change | at least 0 ns | 12.3 ns | 10.7 ns | 11.9 ns | stop_band bench |
 
-Figures of the sign-off run (band 1000, vctrl 0.9 V, extracted core, the other blocks as schematics). The poweroff bench reads the current from a transient that starts at the operating point with en low, after the log shows that it converged. The powerdown bench starts four copies of the IP from the same operating point, raises en at 1 ns and lowers it 0.61 ns apart from 6.5 ns on, which puts the stop at four phases of clk0 and of fdiv. Its pulse and stop figures are the worst over the copies, and restart is read on the first. The limits are the project's own rows.
+Figures of the sign-off run (band 1000, vctrl 0.9 V, extracted core, the other blocks as schematics). The poweroff bench reads the current from a transient that starts at the operating point with en low, after the log shows that it converged. The powerdown bench starts five copies of the IP from the same operating point, raises en at 1 ns and lowers it in four copies 0.61 ns apart from 8 ns on, which puts the stop at four phases of clk0 and of fdiv. The fifth falls with the first and rises again 4 ns later, after the stop and before sleep. Its pulse and stop figures are the worst over the copies, restart is read on the first, and the restart's pulses on the first and the fifth. The stop_band bench runs one copy with band_search in Icarus (d_cosim), forced to band 1111 from the start, and lowers en 6 ns after the band is applied. The limits are the project's own rows.
 
 ![stop and restart](img/modes.png)
 
-Restart and stop at typical (powerdown bench, copy 2, sign-off run, extracted). fdiv is the dashed line.
+Restart and stop at typical (powerdown bench, copy 2, and stop_band bench, sign-off run, extracted). fdiv is the dashed line, and the black steps in the last panel are the band on the bank.
+
+### Start
+
+From en's rise on, from cold, from the latched state and from power-down, no output makes a runt (a swing that crosses 0.3 or 0.7 of vdd and turns back before reaching the other level) or a pulse shorter than 40% of the settled period, and the first rises come in phase order. Each output is held while kick is high and released by its own flip-flop, clocked by its first stage, at the start of a low half about a cycle and a half after kick falls. The first cycles still run fast, because the restart boost leaves the mirror gate a little below its operating point and the mirror's input diode restores it over about 2 ns, so the narrowest pulse is one of the first after the release.
+
+| Figure | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 42.5% | 44.6% | 42.4% | startup bench |
+| Runts after en rises, from cold and from the latch | none | 0 | 0 | 0 | startup bench |
+| First rises in phase order | yes | yes | yes | yes | startup bench |
+| Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 44.2% | 41.2% | 40.3% | startup bench |
+| Runts with en tied high while vdd ramps | none | 0 | 1 (open) | 2 (open) | startup bench |
+| First rises in phase order while vdd ramps | yes | yes | yes | no (open) | startup bench |
+| vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold | at least 0 V | 0.320 V | 0.325 V | 0.336 V | kick bench |
+
+Figures of the sign-off run (band 1000 and vctrl 0.7 V in the startup bench, extracted core). The start with vdd ramping under en is not clean at slow and fast: kick, which sets the holds, is not high during a fast ramp, because vring follows vdd and kick's gate has no defined output below about 0.8 V of vdd. Those rows are open (signoff/pending); the note on short pulses at the start records the three attempts. kick's threshold on vring is 0.462, 0.481 and 0.406 V at typical, slow and fast, and it never rises on a running ring.
 
 ### Forced band
 
-band_force passes through the same two-flop synchroniser as rst_n and en. Its rise takes effect at the third clk_ref edge: a search in progress stops, band takes band_in and done rises. While forced, band follows band_in at each clk_ref edge. band_in has no synchroniser, so it should be set before band_force rises, and a change that lands on a clk_ref edge can show a mix of old and new bits for one reference period. The fall of band_force starts a fresh search on band 1000 with the timing of a reset release, done rising 21 reference periods later. en or rst_n low overrides a forced band: band returns to 1000 and done falls. The analog blocks need nothing for this mode.
+band_force passes through the same two-flop synchroniser as rst_n and en. Its rise takes effect at the third clk_ref edge: a search in progress stops, band takes band_in and done rises. While forced, band follows band_in at each clk_ref edge. band_in has no synchroniser, so it should be set before band_force rises, and a change that lands on a clk_ref edge can show a mix of old and new bits for one reference period. The fall of band_force starts a fresh search on band 1000 with the timing of a reset release, done rising 21 reference periods later. rst_n low overrides a forced band at once, and en low two clk_ref edges after it falls: band returns to 1000 and done falls. The analog blocks need nothing for this mode.
 
 ## Performance
 
@@ -97,34 +119,46 @@ Every row of the specification, at the three corners of the sign-off run: typica
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 549.9 |  |  | system bench, extracted |
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 549.9 | 486.1 | 501.4 | system bench, extracted |
-| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 1.467 | 2.963 | 1.340 | startup bench, extracted |
-| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0105 | 0.0506 | 0.0245 | tuned bench, extracted |
-| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 4.089 (worst of 30) |  |  | tuned bench, extracted |
-| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.66 to 48.67 | 48.27 to 48.29 | 49.07 | tuned bench, extracted |
-| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.059 | 0.7474 | 1.499 | bands bench, extracted |
-| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.359 | 2.487 | 4.015 | bands bench, extracted |
-| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1110 | 941.5 | 1046 | bands bench, extracted |
-| Supply current at 2.0 GHz | at most 4 mA | 3.550 |  |  | tuned bench, extracted |
-| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.416 | 0.347 | 0.446 | model bench, model against extracted |
-| Phase margin of the output buffer's self-bias loop | at least 45 deg | 72.34 | 67.97 | 76.18 | buffer_loop bench, schematic buffer |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 550.6 |  |  | system bench, extracted |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 550.6 | 482.8 | 500.8 | system bench, extracted |
+| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 2.651 | 4.105 | 1.803 | startup bench, extracted |
+| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0356 | 0.0459 | 0.0214 | tuned bench, extracted |
+| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 3.923 (worst of 30) |  |  | tuned bench, extracted |
+| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.62 to 48.63 | 48.19 to 48.2 | 49.04 to 49.05 | tuned bench, extracted |
+| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.06 | 0.7478 | 1.499 | bands bench, extracted |
+| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.358 | 2.483 | 4.016 | bands bench, extracted |
+| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1109 | 940.6 | 1044 | bands bench, extracted |
+| Supply current at 2.0 GHz | at most 4 mA | 3.631 |  |  | tuned bench, extracted |
+| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.388 | 0.394 | 0.449 | model bench, model against extracted |
+| Phase margin of the output buffer's self-bias loop | at least 45 deg | 70.96 | 66.91 | 74.75 | buffer_loop bench, schematic buffer |
 | Failures in the self-checking bench around the model | at most 0 | 0 |  |  | logic bench, model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  | logic bench, model in Icarus |
-| Worst setup slack of the routed logic | at least 0 ns | 0.0343 |  |  | flow bench, routed logic |
-| Worst hold slack of the routed logic | at least 0 ns | 0.1161 |  |  | flow bench, routed logic |
+| Worst setup slack of the routed logic | at least 0 ns | 0.0102 |  |  | flow bench, routed logic |
+| Worst hold slack of the routed logic | at least 0 ns | 0.1005 |  |  | flow bench, routed logic |
 | Violations left after detailed routing | at most 0 | 0 |  |  | flow bench, routed logic |
-| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -98.25 | -97.61 | -98.28 | pnoise bench, estimate on extracted |
-| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3002 | 2745 | 2608 | bands bench, extracted |
-| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3002 | 2745 | 2608 | bands bench, extracted |
+| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -98.25 | -97.65 | -98.29 | pnoise bench, estimate on extracted |
+| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3003 | 2734 | 2610 | bands bench, extracted |
+| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3003 | 2734 | 2610 | bands bench, extracted |
 | rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5 |  |  | search_order bench, behavioural ring |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02864 |  |  | poweroff bench, extracted |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02864 | 0.002985 | 2.272 | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02961 |  |  | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02961 | 0.003038 | 2.364 | poweroff bench, extracted |
 | Highest level of clk0 to clk270 and fdiv with en low, which also bounds any toggling | at most 0.1 V | 0 | 0 | 0 | poweroff bench, extracted |
-| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.25 | 48.16 | 48.79 | powerdown bench, extracted |
-| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.310 | 3.233 | 1.857 | powerdown bench, extracted |
-| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 1.391 | 2.797 | 0.7168 | powerdown bench, extracted |
-| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 1.994 (mean of 30) |  |  | tuned bench, extracted |
+| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.26 | 48.09 | 48.62 | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.008 | 3.207 | 1.839 | powerdown bench, extracted |
+| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.217 | 3.351 | 1.643 | powerdown bench, extracted |
+| Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 44.82 | 42.21 | 44.55 | powerdown bench, extracted |
+| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises, from power-down and after a stop before sleep | at most 0 | 0 | 0 | 0 | powerdown bench, extracted |
+| The first rises after en rises come in phase order within a period (1) or not (0), from power-down and after a stop before sleep | at least 1 | 1 | 1 | 1 | powerdown bench, extracted |
+| Narrowest output pulse after en rises from cold and from the latch, in percent of the settled period | at least 40 % | 42.53 | 44.64 | 42.4 | startup bench, extracted |
+| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises from cold and from the latch | at most 0 | 0 | 0 | 0 | startup bench, extracted |
+| The first rises after en rises from cold and from the latch come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 1 | startup bench, extracted |
+| Narrowest output pulse with en tied high while vdd ramps from 0 in 2 ns, in percent of the settled period | at least 40 % | 44.18 | 41.18 | 40.32 | startup bench, extracted |
+| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv, with en tied high while vdd ramps | at most 0 | 0 | 1 | 2 | startup bench, extracted |
+| The first rises with en tied high while vdd ramps come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 0 | startup bench, extracted |
+| Lowest vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold on vring | at least 0 V | 0.3198 | 0.3253 | 0.3361 | kick bench, extracted |
+| Narrowest output pulse after en falls with band_search driving band 1111, in percent of the running period | at least 40 % | 48.58 | 48.43 | 48.93 | stop_band bench, band_search in Icarus, extracted |
+| Time from the last output held to the first change of the band after en falls, with band_search driving the band | at least 0 ns | 12.29 | 10.73 | 11.9 | stop_band bench, band_search in Icarus, extracted |
+| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 1.995 (mean of 30) |  |  | tuned bench, extracted |
 
 "Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise).
 
@@ -196,18 +230,18 @@ The model at 0.7 V against the transistors at each corner (model bench, sign-off
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Phase noise at 4 MHz (dBc/Hz) | -98.24 | -97.57 | -98.28 |
-| ring devices part (dBc/Hz) | -109.67 | -109.43 | -108.72 |
-| V-to-I part (dBc/Hz) | -98.57 | -97.86 | -98.69 |
-| ring devices, thermal (dBc/Hz) | -112.95 | -112.36 | -112.13 |
-| ring devices, flicker (dBc/Hz) | -112.43 | -112.53 | -111.36 |
-| V-to-I output noise at 4 MHz (pA/rtHz) | 108.68 | 90.81 | 127.28 |
-| df/dI (GHz/mA) | 0.6729 | 0.9422 | 0.5382 |
-| rail current (mA) | 2.1447 | 1.5341 | 2.6208 |
-| supply current (mA) | 3.6444 | 2.7598 | 4.6889 |
-| frequency (GHz) | 1.9950 | 1.9848 | 1.9980 |
-| ISF rms (mrad/fC) | 3.9781 | 5.1390 | 3.4714 |
-| figure of merit (dB) | 145.79 | 146.74 | 144.33 |
+| Phase noise at 4 MHz (dBc/Hz) | -98.25 | -97.65 | -98.29 |
+| ring devices part (dBc/Hz) | -109.64 | -109.58 | -108.71 |
+| V-to-I part (dBc/Hz) | -98.58 | -97.94 | -98.70 |
+| ring devices, thermal (dBc/Hz) | -112.94 | -112.46 | -112.14 |
+| ring devices, flicker (dBc/Hz) | -112.38 | -112.72 | -111.33 |
+| V-to-I output noise at 4 MHz (pA/rtHz) | 108.70 | 90.86 | 127.32 |
+| df/dI (GHz/mA) | 0.6722 | 0.9336 | 0.5373 |
+| rail current (mA) | 2.1460 | 1.5383 | 2.6228 |
+| supply current (mA) | 3.7284 | 2.8193 | 4.7865 |
+| frequency (GHz) | 1.9952 | 1.9856 | 1.9981 |
+| ISF rms (mrad/fC) | 3.9882 | 5.0860 | 3.4673 |
+| figure of merit (dB) | 145.70 | 146.74 | 144.25 |
 
 Estimate at each corner on the chain trimmed to 2.000 GHz (pnoise bench, sign-off run, extracted core, schematic V-to-I). The V-to-I's part decides the total at every corner, and the ring devices lie 11 dB lower. The supply current here includes the whole IP at the trimmed point.
 
@@ -217,20 +251,20 @@ The figure of merit is -L + 20 log10(f0/df) - 10 log10(P/1 mW) with P the whole 
 
 ## Supply current
 
-At 2.000 GHz and typical the IP draws 3.55 mA from vdd (tuned bench, sign-off run), against the 4.0 mA limit.
+At 2.000 GHz and typical the IP draws 3.63 mA from vdd (tuned bench, sign-off run), against the 4.0 mA limit. The buffers' start sequences and the wider release path added 0.08 mA to the 3.55 mA of the revision before.
 
 | Part | Current | Source |
 |---|---|---|
 | Ring, through vring | 2.14 mA | pnoise bench at typical, sign-off run, band 7 trimmed to 2.000 GHz, a 0 V source in the rail |
 | V-to-I (input branch, cascode bias, enable, sleep timer and kick) | about 0.36 mA | the remainder of the tuned bench's figure |
-| Four buffers, hold flip-flops included | 0.94 mA | outbuf_tran block deck |
+| Four buffers, hold flip-flops included | 0.94 mA before the start sequences | outbuf_tran block deck, not rerun |
 | Prescaler and its three dummy loads | 0.11 mA | prescaler_div and preload_match block decks |
 
-The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier ratio of 13.3, for about 4 dB less phase noise. The row is set at typical alone. At the fast corner the same point draws 4.67 mA (tuned bench, sign-off run). The earlier revision drew 4.47 mA at the fast and cold crossing with wcs passives, which was not rerun.
+The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier ratio of 13.3, for about 4 dB less phase noise. The row is set at typical alone. At the fast corner the same point draws 4.75 mA (tuned bench, sign-off run). The earlier revision drew 4.47 mA at the fast and cold crossing with wcs passives, which was not rerun.
 
 ## Matching
 
-The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 4.09 degrees, against 6 degrees (tuned bench, sign-off run, extracted), up from 3.48 degrees before the buffers gained their hold circuits. Each sample runs at the typical trim (band 6, vctrl 0.6829 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.952 to 2.033 GHz (mean 1.994 GHz, sigma 1.0%), and retrimming the lowest, the highest and the worst sample to 2.0 GHz moved their phase error by 0.03 degrees at most (see the note on sign-off time). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates it, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
+The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 3.92 degrees, against 6 degrees (tuned bench, sign-off run, extracted), against 4.09 degrees before the buffers gained their start sequences and 3.48 degrees before they gained their hold circuits. Each sample runs at the typical trim (band 6, vctrl 0.6829 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.954 to 2.035 GHz (mean 1.995 GHz). Retrimming the lowest, the highest and the worst sample to 2.0 GHz moved their phase error by 0.03 degrees at most in the revision before (see the note on sign-off time). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates it, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
 
 ![mismatch samples](img/mismatch.png)
 

@@ -36,6 +36,9 @@ The release takes about a cycle and a half after kick falls. Start-up from cold 
 
 kick sets the holds, so it must never rise on a running ring. Its threshold on vring is 0.46, 0.48 and 0.41 V at typical, slow and fast, and vring on band 15 stays at or above 0.78, 0.81 and 0.74 V through a vctrl step from 0.9 to 0.5 V (kick bench, trial runs), a margin of at least 0.32 V.
 
+## Margins that moved
+The start sequence adds about 19 devices to each buffer and loads mid with four more gates. Duty at slow went from 48.27 to 48.19% (tuned bench), and the worst adjacent-phase error over the 30 mismatch samples from 4.089 to 3.923 degrees, with the mean from 2.11 to 2.06 and the standard deviation from 0.94 to 0.78 degrees (sign-off runs before and after, extracted core). The supply current at 2.0 GHz rose from 3.55 to 3.63 mA, and the flow's setup slack from the changed band_search fell from 0.0343 to 0.0102 ns.
+
 ## Open: vdd ramping with en high
 With en tied to a supply that ramps from 0 in 2 ns, the start is clean at typical, but at slow fdiv makes one runt during the ramp and at fast the four outputs rise together as the ramp ends and clk90 and fdiv make a runt each (startup bench, ramp copy). kick is not high during the ramp: awake follows vdd, vring follows vdd at about 0.45 of it, and kick's gate has no defined output until vdd passes about 0.8 V, so the holds are not set; at slow kick and the boost also settle together at a level between the rails for about 1.5 ns after the ramp. Three recorded attempts:
 
