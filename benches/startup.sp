@@ -57,6 +57,6 @@ option numdgt=12
 tran 5p 10n
 wrdata startup_latched.txt v(l0) v(l90) v(l180) v(l270) v(lfdiv)
 wrdata startup_cold.txt v(c0) v(c90) v(c180) v(c270) v(cfdiv)
-wrdata startup_ramp.txt v(r0) v(r90) v(r180) v(r270) v(rfdiv)
+wrdata startup_ramp.txt v(r0) v(r90) v(r180) v(r270) v(rfdiv) v(vdd_r)
 .endc
 .end

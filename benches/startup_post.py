@@ -19,7 +19,8 @@ records = {}
 for case, prefix in (("latched", "l"), ("cold", "c"), ("ramp", "r")):
     names = [f"v({prefix}{phase})" for phase in PHASES]
     divided = f"v({prefix}fdiv)"
-    time, columns = waveform.load(folder / f"startup_{case}.txt", names + [divided])
+    supply = ["v(vdd_r)"] if case == "ramp" else []
+    time, columns = waveform.load(folder / f"startup_{case}.txt", names + [divided] + supply)
     records[case] = (time, columns, names, divided)
     try:
         times[case] = settle.settle_time_ns(time, [columns[name] for name in names], T_START, vdd)
@@ -35,14 +36,16 @@ print(f"settle_ns = {settle.worse_settle_ns(times['cold'], times['latched']):.4f
 # a copy whose outputs do not run prints no start figures, and its rows fail unmeasured
 shapes = {}
 for case, (time, columns, names, divided) in records.items():
+    # levels against the supply of the moment, which ramps in the ramp copy
+    level = columns["v(vdd_r)"] if case == "ramp" else vdd
     try:
         clocks = {name: columns[name] for name in names}
-        periods = {name: start.settled_period(time, values, vdd, name) for name, values in clocks.items()}
+        periods = {name: start.settled_period(time, values, level, name) for name, values in clocks.items()}
         outputs = dict(clocks, **{divided: columns[divided]})
         periods[divided] = DIVIDE * periods[names[0]]
-        narrowest = start.narrowest_pulse_pct(time, outputs, T_START, vdd, periods)
-        runts = start.runt_count(time, outputs, T_START, vdd)
-        order = start.in_phase_order(time, clocks, T_START, vdd, periods[names[0]])
+        narrowest = start.narrowest_pulse_pct(time, outputs, T_START, level, periods)
+        runts = start.runt_count(time, outputs, T_START, level)
+        order = start.in_phase_order(time, clocks, T_START, level, periods[names[0]])
     except StartError as error:
         print(f"# {case}: {error}; no start figures")
         continue

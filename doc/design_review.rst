@@ -328,15 +328,15 @@ are kept in the same table.
      - Power-up with en high left the holds unset.
      - the start rule from cold
      - kick sets every hold and forces the prescaler and the dummy loads,
-       as sleep did. This does not close the case: during a 2 ns vdd ramp
-       with en tied high kick is not high, because vring follows vdd and
-       kick's gate has no defined output until vdd passes about 0.8 V. At
-       slow fdiv makes a runt during the ramp, and at fast the four
-       outputs rise together as the ramp ends. A supply detector and a
-       Schmitt trigger for kick were tried and recorded; a power-on detector
-       with its own reference is the likely fix.
+       as sleep did. That alone did not close the case: during a 2 ns vdd
+       ramp with en tied high, vring follows vdd and kick's gate could not
+       lift kick, so at fast the four outputs rose together and at slow
+       fdiv made a runt. 60 fF from vdd to kick now makes kick follow vdd
+       up, kick's pull-down is doubled so that the start from cold is
+       unchanged, and kick also pulls fdiv low. A supply detector and a
+       Schmitt trigger for kick were tried first and recorded.
      - startup bench, ramp copy: ramp_pulse, ramp_runts and ramp_order
-       rows; ramp_runts and ramp_order open in signoff/pending
+       rows at three corners
    * - DR28
      - en falling changed the band in the middle of the stop, since en low
        reset band_search at once and put band 1000 on the bank while the

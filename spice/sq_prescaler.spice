@@ -35,6 +35,7 @@ xmpo1 fo holdf vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; series pair at 1.5x the old
 xmpo2 fdiv q2 fo vdd sg13_lv_pmos w=1.5u l=0.13u
 xmno fdiv q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmnh fdiv holdf vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmnk fdiv kick vss vss sg13_lv_nmos w=0.5u l=0.13u ; low at power-up, before the forces act
 
 * fdiv hold, a flip-flop on fdiv's falling edge, built as in the buffers
 * it acts at the start of fdiv's low half, two clock periods ahead of its next

@@ -83,11 +83,14 @@ xpoff pin awake vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnoff vring sleep vss vss sg13_lv_nmos w=4u l=0.13u
 
 * kick = not (awake and vring up)
-* the weak long p on vring puts the release well under the rail at every corner
+* The weak long p on vring puts the release well under the rail at every corner.
+* The capacitor makes kick follow vdd up at power-up, when vring follows vdd too
+* and the gate alone left kick between the rails and the holds unset
 xkp1 kick awake vdd vdd sg13_lv_pmos w=1u l=0.13u
 xkp2 kick vring vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xkn1 kick awake kx vss sg13_lv_nmos w=1u l=0.13u
-xkn2 kx vring vss vss sg13_lv_nmos w=2u l=0.13u
+xkc kick vdd cap_cmim w=6.5u l=6.5u ; 60 fF, about twice kick's load; 30 fF lost the order at fast
+xkn1 kick awake kx vss sg13_lv_nmos w=2u l=0.13u ; empties xkc as fast as the load alone
+xkn2 kx vring vss vss sg13_lv_nmos w=4u l=0.13u ; as xkn1
 
 * estimated wire loads
 cwp pin vss 5f

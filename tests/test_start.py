@@ -134,3 +134,19 @@ def test_record_cut_before_the_start(time):
     cut = time < 2.2e-9
     with pytest.raises(StartError):
         narrowest_pulse_pct(time[cut], {"a": values[cut]}, START, VDD, {"a": PERIOD})
+
+
+def test_ramping_supply(time):
+    # an output that follows a supply ramping from 0.6 to 1.2 V swings fully against the
+    # supply of the moment, and in part against its final value
+    supply = np.clip(0.6 + 0.6 * time / 6e-9, 0.6, VDD)
+    values = synth.clock(time, 0.1e-9, PERIOD) / VDD * supply
+    assert runt_count(time, {"a": values}, START, supply) == 0
+    assert runt_count(time, {"a": values}, START, VDD) > 0
+    edges, _ = swings(time, values, supply)
+    assert [at for at, rising in edges if rising][:2] == pytest.approx([0.1e-9, 0.6e-9], abs=5e-12)
+
+
+def test_supply_shape_checked(time):
+    with pytest.raises(ValueError):
+        swings(time, np.zeros_like(time), np.ones(3))

@@ -2,7 +2,8 @@
 
 A swing is read against two levels, 0.3 and 0.7 of vdd. A full edge passes
 from below one to above the other, and its time is the vdd/2 crossing on the
-way. A runt crosses one level and turns back before reaching the other.
+way. A runt crosses one level and turns back before reaching the other. vdd
+may be a waveform on the same time points, for a supply that ramps.
 """
 
 import numpy as np
@@ -29,16 +30,17 @@ def _runs(zones):
 
 
 def _half_crossing(time, values, first, last, level, rising):
-    """Time of the last crossing of level in the given direction between two sample indexes."""
-    segment = values[first:last + 1]
+    """Time of the last crossing of level (a value or a waveform) in the given direction between two sample indexes."""
+    above = values[first:last + 1] - np.broadcast_to(level, values.shape)[first:last + 1]
     if rising:
-        hits = np.nonzero((segment[:-1] < level) & (segment[1:] >= level))[0]
+        hits = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
     else:
-        hits = np.nonzero((segment[:-1] > level) & (segment[1:] <= level))[0]
+        hits = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
     if len(hits) == 0:
-        raise StartError(f"no crossing of {level:g} V between {time[first]:.6g} s and {time[last]:.6g} s")
-    at = first + int(hits[-1])
-    fraction = (level - values[at]) / (values[at + 1] - values[at])
+        raise StartError(f"no crossing of half of vdd between {time[first]:.6g} s and {time[last]:.6g} s")
+    at = int(hits[-1])
+    fraction = -above[at] / (above[at + 1] - above[at])
+    at += first
     return float(time[at] + fraction * (time[at + 1] - time[at]))
 
 
@@ -54,6 +56,9 @@ def swings(time, values, vdd):
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.ndim != 1:
         raise ValueError(f"time and values differ in shape ({time.shape} and {values.shape})")
+    vdd = np.asarray(vdd, dtype=float)
+    if vdd.ndim and vdd.shape != values.shape:
+        raise ValueError(f"vdd and values differ in shape ({vdd.shape} and {values.shape})")
     runs = _runs(_zones(values, vdd))
     edges = []
     runts = []

@@ -39,11 +39,20 @@ kick sets the holds, so it must never rise on a running ring. Its threshold on v
 ## Margins that moved
 The start sequence adds about 19 devices to each buffer and loads mid with four more gates. Duty at slow went from 48.27 to 48.19% (tuned bench), and the worst adjacent-phase error over the 30 mismatch samples from 4.089 to 3.923 degrees, with the mean from 2.11 to 2.06 and the standard deviation from 0.94 to 0.78 degrees (sign-off runs before and after, extracted core). The supply current at 2.0 GHz rose from 3.55 to 3.63 mA, and the flow's setup slack from the changed band_search fell from 0.0343 to 0.0102 ns.
 
-## Open: vdd ramping with en high
-With en tied to a supply that ramps from 0 in 2 ns, the start is clean at typical, but at slow fdiv makes one runt during the ramp and at fast the four outputs rise together as the ramp ends and clk90 and fdiv make a runt each (startup bench, ramp copy). kick is not high during the ramp: awake follows vdd, vring follows vdd at about 0.45 of it, and kick's gate has no defined output until vdd passes about 0.8 V, so the holds are not set; at slow kick and the boost also settle together at a level between the rails for about 1.5 ns after the ramp. Three recorded attempts:
+## vdd ramping with en high
+With en tied to a supply that ramps from 0 in 2 ns (startup bench, ramp copy), kick, which sets the holds, was not high during the ramp: awake follows vdd, vring follows vdd at about 0.45 of it, and kick's gate, with its weak pull-up, could not lift kick before vring turned its pull-down on. The holds came up unset, so at fast the four outputs rose together as the ramp ended, and at slow fdiv made a runt while vdd passed 0.86 V. Attempts (trial decks of the startup bench, extracted core):
 
-1. Kick sets every hold and forces the prescaler, as the plan gives (as built): one fdiv runt at slow, two runts and the first rises out of order at fast; narrowest pulse 44.2, 41.2 and 40.3%.
-2. A supply detector in kick's gate. One that trips at an n threshold changed nothing at slow (the fdiv runt stayed). One that trips at an n and a p threshold tripped at 0.98, 1.17 and 0.62 V at typical, slow and fast in a DC sweep, above the 1.08 V supply at slow, so the IP would never start there.
-3. A Schmitt trigger on vring for kick (0.59 to 0.62 V rising, 0.33 to 0.38 V falling): it powers up in either state, so at slow kick fell with vring at 0.42 V and rose again 1.5 ns later; two fdiv runts at slow and one at typical, and the latched start at slow moved to 4.8 ns.
+| Attempt | typ | slow | fast |
+|---|---|---|---|
+| kick sets every hold and forces the prescaler, as the plan gives | clean, 44.2% | 1 runt (fdiv) | 2 runts, first rises out of order |
+| a supply detector in kick's gate, at an n threshold | not run | 1 runt (fdiv) | not run |
+| the same at an n and a p threshold, DC sweep alone | trips at 0.98 V | trips at 1.17 V, above the 1.08 V supply | trips at 0.62 V |
+| a Schmitt trigger on vring for kick (about 0.6 V rising, 0.35 V falling) | 1 runt (fdiv) | 2 runts (fdiv); it powers up in either state, and the latched start moved to 4.8 ns | not run |
+| 60 fF from vdd to kick, with the weak pull-up | clean, 42.3% | 1 runt (fdiv) | clean, 43.1%, but the cold start fell to 40.0% |
+| as above, and fdiv pulled low by kick | clean, 42.3% | clean, 45.0% | clean, 43.1%, cold start 39.9% |
+| as above with kick's pull-down doubled to 2u and 4u (as built) | clean, 43.3% | clean, 44.4% | clean, 44.2% |
+| as built with 30 fF | clean | clean | first rises out of order |
 
-A power-on detector with a reference of its own is the likely fix. The ramp rows stay open in signoff/pending with these figures.
+The capacitor makes kick follow vdd up at power-up, and the pull-down, doubled, empties it as quickly as the old gate emptied kick alone, so the start from cold is as before. Kick's threshold on vring moved from 0.46 to 0.42 V at typical, which widens its margin on a running ring. fdiv is pulled low by kick as well, because the prescaler's output gate still floats while vdd is below the forces' threshold.
+
+A slower ramp was tried once outside CI (20 ns from 0, one copy, extracted core). At slow it is clean. At fast, kick falls with vdd near 0.75 V and the outputs start while vdd still rises: every swing is full against the supply of the moment, and 14 swings fall short of 0.7 of the final 1.32 V. The ramp rows therefore read their levels against the ramping supply itself.
