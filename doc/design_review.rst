@@ -288,15 +288,17 @@ are kept in the same table.
        together and then followed their first stages through the ring's
        first cycles, while bias recovered from the step of the ring nodes'
        mean. Narrowest pulse after en rose, from cold at typical, 14.2% of
-       the period, with runts at slow and fast.
+       the period, with runts at slow and fast (startup bench's deck, trial
+       run of the design before).
      - a clock tree behind the IP would see short pulses and runts at
        every enable
      - Each output is held while the ring starts and released at the start
        of a low half by its own flip-flop, clocked by its first stage, a
        cycle and a half after kick falls. The restart boost in the V-to-I
        went from 4u to 3u, because it left the mirror gate below its
-       operating point and the ring 13 to 21% fast in its first cycles at
-       typical and fast (note on short pulses at the start).
+       operating point and the ring's first periods at 0.79 to 0.87 of
+       the settled period at typical and fast (note on short pulses at the
+       start).
      - start_pulse, start_runts, start_order, restart_pulse,
        restart_runts and restart_order rows at three corners
    * - DR24
@@ -308,7 +310,7 @@ are kept in the same table.
        after kick falls, where bias is at the trip point. A strong bypass
        kept on through the first cycles shifted the duty by a few points
        when it opened, since its own high-pass sets a different
-       equilibrium. Start-up at slow takes 4.10 ns from cold and from the
+       equilibrium. Start-up at slow takes 4.02 ns from cold and from the
        latch.
      - startup and powerdown benches at three corners, startup and restart
        rows

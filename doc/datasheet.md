@@ -31,7 +31,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 
 ## Operation
 
-When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.10 ns at every corner (2.65 ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
+When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.02 ns at every corner (2.65 ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
 
 rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 40 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
@@ -69,7 +69,7 @@ The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search 
 
 ### Power-down
 
-When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes about five ring periods after en falls, up to four for fdiv and one for the buffers. On band 8 at vctrl 0.9 V the last output is within 0.1 V of vss at most 5.7 periods after en falls at every corner (2.01, 3.21 and 1.84 ns at typical, slow and fast), and sleep follows at least 4.98 ns later at typical and 3.64 ns later at fast (at slow the record ends before sleep rises in three of the four copies), in the powerdown bench of the sign-off run on the extracted core. The 5 ns stop time in the table below holds there only. At the lowest running frequency, band 15 at vctrl 0.5 V at slow and 0 C, every pulse is still at least 48.8% of its period, the last output is within 0.1 V of vss 6.77 ns (5.1 periods) after en falls, and sleep follows 2.74 ns later (`make stop-slowest`, the powerdown bench with en falling from 12 to 18 ns, extracted core).
+When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes about five ring periods after en falls, up to four for fdiv and one for the buffers. On band 8 at vctrl 0.9 V the last output is within 0.1 V of vss at most 5.7 periods after en falls at every corner (2.01, 3.22 and 1.84 ns at typical, slow and fast), and sleep follows at least 4.98 ns later at typical and 3.63 ns later at fast (at slow the record ends before sleep rises in three of the four copies), in the powerdown bench of the sign-off run on the extracted core. The 5 ns stop time in the table below holds there only. At the lowest running frequency, band 15 at vctrl 0.5 V at slow and 0 C, every pulse is still at least 48.8% of its period, the last output is within 0.1 V of vss 6.57 ns (4.9 periods) after en falls, and sleep follows 2.77 ns later. Restart from power-down takes 4.94 ns there, 0.06 ns inside the 5 ns that the restart row sets at band 8 and vctrl 0.9 V, with its narrowest pulse 42.3% of the period (`make stop-slowest`, the powerdown bench with en falling from 12 to 18 ns, extracted core).
 
 band_search takes en's fall through its two-flop synchroniser, so the band stays on the bank until 10 to 20 ns after en falls and only then returns to 1000, with the outputs held and the IP asleep. With band_search itself driving band 1111 at vctrl 0.7 V, every pulse after en falls is at least 48.4% of the running period and the band changes at least 10.7 ns after the last output is held (stop_band bench, three corners, sign-off run). Before, en low reset band_search at once and the bank stepped to band 1000 during the stop (design review, DR28). The synchroniser needs clk_ref running while en falls; rst_n still resets at once.
 
@@ -77,12 +77,12 @@ About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.030 uA | 0.003 uA | 2.36 uA | poweroff bench |
+| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.030 uA | 0.003 uA | 2.37 uA | poweroff bench |
 | Highest level of any output, en low | at most 0.1 V | 0.000 V | 0.000 V | 0.000 V | poweroff bench |
 | Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.3% | 48.1% | 48.6% | powerdown bench |
-| Every output within 0.1 V of vss after en falls | at most 5 ns | 2.01 ns | 3.21 ns | 1.84 ns | powerdown bench |
-| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 2.22 ns | 3.35 ns | 1.64 ns | powerdown bench |
-| Narrowest pulse after en rises, from the held state and after a stop that en ends before sleep, share of the running period | at least 40% | 44.8% | 42.2% | 44.6% | powerdown bench |
+| Every output within 0.1 V of vss after en falls | at most 5 ns | 2.01 ns | 3.22 ns | 1.84 ns | powerdown bench |
+| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 2.23 ns | 3.36 ns | 1.65 ns | powerdown bench |
+| Narrowest pulse after en rises, from the held state and after a stop that en ends before sleep, share of the running period | at least 40% | 44.7% | 42.0% | 44.5% | powerdown bench |
 | Runts after en rises, from the held state and after a stop that en ends before sleep | none | 0 | 0 | 0 | powerdown bench |
 | Narrowest pulse after en falls, band_search driving band 1111 | at least 40% | 48.6% | 48.4% | 48.9% | stop_band bench |
 | Time from the last output held to the band's change | at least 0 ns | 12.3 ns | 10.7 ns | 11.9 ns | stop_band bench |
@@ -95,19 +95,19 @@ Restart and stop at typical (powerdown bench, copy 2, and stop_band bench, sign-
 
 ### Start
 
-From en's rise on, from cold, from the latched state and from power-down, no output makes a runt (a swing that crosses 0.3 or 0.7 of vdd and turns back before reaching the other level) or a pulse shorter than 40% of the settled period, and the first rises come in phase order. Each output is held while kick is high and released by its own flip-flop, clocked by its first stage, at the start of a low half about a cycle and a half after kick falls. The first cycles still run fast, because the restart boost leaves the mirror gate a little below its operating point and the mirror's input diode restores it over about 2 ns, so the narrowest pulse is one of the first after the release.
+From en's rise on, from cold, from the latched state, from power-down and with vdd ramping under en, no output makes a runt (a swing that crosses 0.3 or 0.7 of vdd and turns back before reaching the other level) or a pulse shorter than 40% of the settled period, and the first rises come in phase order. Each output is held while kick is high and released by its own flip-flop, clocked by its first stage, at the start of a low half about a cycle and a half after kick falls. The first cycles still run fast, because the restart boost leaves the mirror gate a little below its operating point and the mirror's input diode restores it over about 2 ns, so the narrowest pulse is one of the first after the release.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 42.5% | 44.6% | 42.4% | startup bench |
+| Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 42.3% | 44.4% | 42.3% | startup bench |
 | Runts after en rises, from cold and from the latch | none | 0 | 0 | 0 | startup bench |
 | First rises in phase order | yes | yes | yes | yes | startup bench |
-| Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 44.2% | 41.2% | 40.3% | startup bench |
-| Runts with en tied high while vdd ramps | none | 0 | 1 (open) | 2 (open) | startup bench |
-| First rises in phase order while vdd ramps | yes | yes | yes | no (open) | startup bench |
-| vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold | at least 0 V | 0.320 V | 0.325 V | 0.336 V | kick bench |
+| Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 43.3% | 44.4% | 44.1% | startup bench |
+| Runts with en tied high while vdd ramps, against the supply of the moment | none | 0 | 0 | 0 | startup bench |
+| First rises in phase order while vdd ramps | yes | yes | yes | yes | startup bench |
+| vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold | at least 0 V | 0.360 V | 0.354 V | 0.390 V | kick bench |
 
-Figures of the sign-off run (band 1000 and vctrl 0.7 V in the startup bench, extracted core). The start with vdd ramping under en is not clean at slow and fast: kick, which sets the holds, is not high during a fast ramp, because vring follows vdd and kick's gate has no defined output below about 0.8 V of vdd. Those rows are open (signoff/pending); the note on short pulses at the start records the three attempts. kick's threshold on vring is 0.462, 0.481 and 0.406 V at typical, slow and fast, and it never rises on a running ring.
+Figures of the sign-off run (band 1000 and vctrl 0.7 V in the startup bench, extracted core). With vdd ramping under en, the levels of a runt are read against the supply of the moment. kick follows vdd up at power-up through a 60 fF capacitor, so the holds are set and fdiv is held low until vring is up, also when en is already high. kick's threshold on vring is 0.422, 0.452 and 0.352 V at typical, slow and fast, and it never rises on a running ring.
 
 ### Forced band
 
@@ -121,15 +121,15 @@ Every row of the specification, at the three corners of the sign-off run: typica
 |---|---|---|---|---|---|
 | After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 550.6 |  |  | system bench, extracted |
 | After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 550.6 | 482.8 | 500.8 | system bench, extracted |
-| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 2.651 | 4.105 | 1.803 | startup bench, extracted |
-| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0356 | 0.0459 | 0.0214 | tuned bench, extracted |
-| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 3.923 (worst of 30) |  |  | tuned bench, extracted |
+| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 2.651 | 4.015 | 1.823 | startup bench, extracted |
+| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0351 | 0.0452 | 0.0227 | tuned bench, extracted |
+| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 3.816 (worst of 30) |  |  | tuned bench, extracted |
 | Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.62 to 48.63 | 48.19 to 48.2 | 49.04 to 49.05 | tuned bench, extracted |
 | The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.06 | 0.7478 | 1.499 | bands bench, extracted |
 | The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.358 | 2.483 | 4.016 | bands bench, extracted |
-| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1109 | 940.6 | 1044 | bands bench, extracted |
+| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1108 | 940.6 | 1044 | bands bench, extracted |
 | Supply current at 2.0 GHz | at most 4 mA | 3.631 |  |  | tuned bench, extracted |
-| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.388 | 0.394 | 0.449 | model bench, model against extracted |
+| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.393 | 0.395 | 0.448 | model bench, model against extracted |
 | Phase margin of the output buffer's self-bias loop | at least 45 deg | 70.96 | 66.91 | 74.75 | buffer_loop bench, schematic buffer |
 | Failures in the self-checking bench around the model | at most 0 | 0 |  |  | logic bench, model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  | logic bench, model in Icarus |
@@ -140,25 +140,25 @@ Every row of the specification, at the three corners of the sign-off run: typica
 | Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3003 | 2734 | 2610 | bands bench, extracted |
 | Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3003 | 2734 | 2610 | bands bench, extracted |
 | rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5 |  |  | search_order bench, behavioural ring |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02961 |  |  | poweroff bench, extracted |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02961 | 0.003038 | 2.364 | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02964 |  |  | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02964 | 0.003039 | 2.366 | poweroff bench, extracted |
 | Highest level of clk0 to clk270 and fdiv with en low, which also bounds any toggling | at most 0.1 V | 0 | 0 | 0 | poweroff bench, extracted |
-| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.26 | 48.09 | 48.62 | powerdown bench, extracted |
-| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.008 | 3.207 | 1.839 | powerdown bench, extracted |
-| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.217 | 3.351 | 1.643 | powerdown bench, extracted |
-| Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 44.82 | 42.21 | 44.55 | powerdown bench, extracted |
+| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.27 | 48.08 | 48.6 | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.014 | 3.216 | 1.845 | powerdown bench, extracted |
+| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.225 | 3.364 | 1.65 | powerdown bench, extracted |
+| Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 44.71 | 42.01 | 44.5 | powerdown bench, extracted |
 | Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises, from power-down and after a stop before sleep | at most 0 | 0 | 0 | 0 | powerdown bench, extracted |
 | The first rises after en rises come in phase order within a period (1) or not (0), from power-down and after a stop before sleep | at least 1 | 1 | 1 | 1 | powerdown bench, extracted |
-| Narrowest output pulse after en rises from cold and from the latch, in percent of the settled period | at least 40 % | 42.53 | 44.64 | 42.4 | startup bench, extracted |
+| Narrowest output pulse after en rises from cold and from the latch, in percent of the settled period | at least 40 % | 42.33 | 44.41 | 42.26 | startup bench, extracted |
 | Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises from cold and from the latch | at most 0 | 0 | 0 | 0 | startup bench, extracted |
 | The first rises after en rises from cold and from the latch come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 1 | startup bench, extracted |
-| Narrowest output pulse with en tied high while vdd ramps from 0 in 2 ns, in percent of the settled period | at least 40 % | 44.18 | 41.18 | 40.32 | startup bench, extracted |
-| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv, with en tied high while vdd ramps | at most 0 | 0 | 1 | 2 | startup bench, extracted |
-| The first rises with en tied high while vdd ramps come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 0 | startup bench, extracted |
-| Lowest vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold on vring | at least 0 V | 0.3198 | 0.3253 | 0.3361 | kick bench, extracted |
-| Narrowest output pulse after en falls with band_search driving band 1111, in percent of the running period | at least 40 % | 48.58 | 48.43 | 48.93 | stop_band bench, band_search in Icarus, extracted |
-| Time from the last output held to the first change of the band after en falls, with band_search driving the band | at least 0 ns | 12.29 | 10.73 | 11.9 | stop_band bench, band_search in Icarus, extracted |
-| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 1.995 (mean of 30) |  |  | tuned bench, extracted |
+| Narrowest output pulse with en tied high while vdd ramps from 0 in 2 ns, in percent of the settled period | at least 40 % | 43.28 | 44.36 | 44.15 | startup bench, extracted |
+| Swings that cross 0.3 or 0.7 of the supply of the moment and turn back, on clk0 to clk270 and fdiv, with en tied high while vdd ramps | at most 0 | 0 | 0 | 0 | startup bench, extracted |
+| The first rises with en tied high while vdd ramps come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 1 | startup bench, extracted |
+| Lowest vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold on vring | at least 0 V | 0.3598 | 0.3543 | 0.3901 | kick bench, extracted |
+| Narrowest output pulse after en falls with band_search driving band 1111, in percent of the running period | at least 40 % | 48.57 | 48.43 | 48.93 | stop_band bench, band_search in Icarus, extracted |
+| Time from the last output held to the first change of the band after en falls, with band_search driving the band | at least 0 ns | 12.29 | 10.72 | 11.89 | stop_band bench, band_search in Icarus, extracted |
+| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 1.997 (mean of 30) |  |  | tuned bench, extracted |
 
 "Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise).
 
@@ -231,17 +231,17 @@ The model at 0.7 V against the transistors at each corner (model bench, sign-off
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | Phase noise at 4 MHz (dBc/Hz) | -98.25 | -97.65 | -98.29 |
-| ring devices part (dBc/Hz) | -109.64 | -109.58 | -108.71 |
+| ring devices part (dBc/Hz) | -109.64 | -109.58 | -108.69 |
 | V-to-I part (dBc/Hz) | -98.58 | -97.94 | -98.70 |
-| ring devices, thermal (dBc/Hz) | -112.94 | -112.46 | -112.14 |
-| ring devices, flicker (dBc/Hz) | -112.38 | -112.72 | -111.33 |
+| ring devices, thermal (dBc/Hz) | -112.94 | -112.45 | -112.12 |
+| ring devices, flicker (dBc/Hz) | -112.39 | -112.72 | -111.32 |
 | V-to-I output noise at 4 MHz (pA/rtHz) | 108.70 | 90.86 | 127.32 |
-| df/dI (GHz/mA) | 0.6722 | 0.9336 | 0.5373 |
+| df/dI (GHz/mA) | 0.6719 | 0.9337 | 0.5373 |
 | rail current (mA) | 2.1460 | 1.5383 | 2.6228 |
-| supply current (mA) | 3.7284 | 2.8193 | 4.7865 |
+| supply current (mA) | 3.7287 | 2.8195 | 4.7868 |
 | frequency (GHz) | 1.9952 | 1.9856 | 1.9981 |
-| ISF rms (mrad/fC) | 3.9882 | 5.0860 | 3.4673 |
-| figure of merit (dB) | 145.70 | 146.74 | 144.25 |
+| ISF rms (mrad/fC) | 3.9837 | 5.0861 | 3.4718 |
+| figure of merit (dB) | 145.70 | 146.73 | 144.25 |
 
 Estimate at each corner on the chain trimmed to 2.000 GHz (pnoise bench, sign-off run, extracted core, schematic V-to-I). The V-to-I's part decides the total at every corner, and the ring devices lie 11 dB lower. The supply current here includes the whole IP at the trimmed point.
 
@@ -264,7 +264,7 @@ The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier 
 
 ## Matching
 
-The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 3.92 degrees, against 6 degrees (tuned bench, sign-off run, extracted), against 4.09 degrees before the buffers gained their start sequences and 3.48 degrees before they gained their hold circuits. Each sample runs at the typical trim (band 6, vctrl 0.6829 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.954 to 2.035 GHz (mean 1.995 GHz). Retrimming the lowest, the highest and the worst sample to 2.0 GHz moved their phase error by 0.03 degrees at most in the revision before (see the note on sign-off time). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates it, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
+The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 3.82 degrees, against 6 degrees (tuned bench, sign-off run, extracted), against 4.09 degrees before the buffers gained their start sequences and 3.48 degrees before they gained their hold circuits. Each sample runs at the typical trim (band 6, vctrl 0.6829 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.968 to 2.035 GHz (mean 1.997 GHz). Retrimming the lowest, the highest and the worst sample to 2.0 GHz moved their phase error by 0.03 degrees at most in the revision before (see the note on sign-off time). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates it, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
 
 ![mismatch samples](img/mismatch.png)
 

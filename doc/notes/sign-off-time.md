@@ -106,3 +106,23 @@ Wall time of each bench's run folders in the clean-clone run of .ci/run at 5 ps 
 | all | 339 | 117 | |
 
 .ci/run took 1114 s in all (3202 s before), of which the rows of signoff/susquad.toml took 905 s and its planted faults 178 s, and the run ended SIGNOFF PASS on both configurations. The "before" column is the earlier clean-clone run given above, on a machine loaded past its 8 cores. The two clean-clone runs at 5 ps before this one took 1661 s, with the system bench still at trtol 1 (1439 s for its fast corner alone), and 1579 s at trtol 7 (1078 s for the system bench's fast corner), where one of the planted faults failed its build (see the note on drawing the core twice at once). The second gave the same figures as this one, and the first the same but for the system bench's. Each run folder holds one ngspice process, except the model bench's, which runs up to three at once, so the sum of the folders' wall times approaches the CPU time of the run but counts the slowdown of a full machine too. The system bench at typical took 558 s alone against 591 s in the run. A later clean-clone run of the final revision, which changed no deck, gave the same figures in 1276 s (rows 1092 s, faults 149 s), with 933 s for the system bench at fast, so the longest run moves by about a quarter with the load around it and sits near the 15-minute aim.
+
+## With the start sequence
+
+The start sequence added about 19 devices to each buffer, a capacitor and four wider devices to kick's gate, and three benches' worth of copies: a third copy in the startup bench, a fifth in the powerdown bench with a longer record (17.5 ns against 16), and the new kick and stop_band benches. A transient's time a point rose by about 11% in a trial run of the startup deck (same number of points). In the clean-clone run of that revision .ci/run took 1440 s, the rows 1186 s and the planted faults 216 s, against 1276, 1092 and 149 s before.
+
+| Bench | Minutes in the run folders | Longest run (s) |
+|---|---|---|
+| bands | 38.7 | 853 (fast) |
+| system | 38.2 | 910 (fast) |
+| tuned | 21.1 | 142 (fast) |
+| powerdown | 14.6 | 324 (fast) |
+| pnoise | 14.4 | 309 (fast) |
+| model | 7.1 | 178 (typical) |
+| startup | 4.5 | 115 (fast) |
+| stop_band | 4.1 | 90 (fast) |
+| kick | 3.3 | 71 (fast) |
+| flow, poweroff, logic, search_order, buffer_loop | 2.0 | 77 (flow) |
+| all | 148.0 | |
+
+The system bench at fast is the longest run at 910 s, just over the plan's 15 minutes for a single run; it took 748 and 933 s in two runs of the revision before, so the figure moves with how the runs overlap on the machine.

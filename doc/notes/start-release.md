@@ -32,12 +32,12 @@ The boost stopped by vring did not help, because the mirror gate overshoots befo
 ## Fix
 Each buffer runs its own start sequence, clocked by its first stage (mid). While kick is high every hold is set, the sequence is reset and a long, weak transmission gate across the rppd holds bias near the first stage's trip point. Once kick has fallen, x rises in a low half of mid and run at mid's next rise, which opens the bypass at an edge of mid, where bias is at the trip point. The hold's first latch lets go in the next low half of mid, and only once run is high and stop low; the second latch follows while mid is high, so the output is released at the start of a low half and its first pulse is whole. The release path (second latch's reset 2u, hold inverter's n 3u) turns the 20u head on within a low half at slow. kick also forces the prescaler's and the dummy loads' dynamic nodes, so fdiv is low until clk0's first pulse. fdiv's own hold is still cleared as en rises, which is clean because clk0 is held low then.
 
-The release takes about a cycle and a half after kick falls. Start-up from cold and from the latch takes 2.65, 4.10 and 1.80 ns at typical, slow and fast, and restart from power-down 2.22 ns at typical (startup and powerdown benches, trial runs with `signoff sim` on the extracted core), against 1.47, 2.96, 1.34 and 1.39 ns before. A stop followed by en rising 4 ns later, before sleep, releases each output at its own edge too (powerdown bench, fifth copy), because the clocked release needs only stop low and run high.
+The release takes about a cycle and a half after kick falls. Start-up from cold and from the latch takes 2.65, 4.02 and 1.82 ns at typical, slow and fast, and restart from power-down 2.23, 3.36 and 1.65 ns (startup and powerdown benches, sign-off run, extracted core), against 1.47, 2.96 and 1.34 ns and 1.39, 2.80 and 0.72 ns before. At the lowest running frequency (band 15, vctrl 0.5 V, slow) restart takes 4.94 ns, 0.06 ns inside the limit, because the release waits for cycles of a slow ring (`make stop-slowest`). A stop followed by en rising 4 ns later, before sleep, releases each output at its own edge too (powerdown bench, fifth copy), because the clocked release needs only stop low and run high.
 
-kick sets the holds, so it must never rise on a running ring. Its threshold on vring is 0.46, 0.48 and 0.41 V at typical, slow and fast, and vring on band 15 stays at or above 0.78, 0.81 and 0.74 V through a vctrl step from 0.9 to 0.5 V (kick bench, trial runs), a margin of at least 0.32 V.
+kick sets the holds, so it must never rise on a running ring. Its threshold on vring is 0.42, 0.45 and 0.35 V at typical, slow and fast, and vring on band 15 stays at or above 0.78, 0.81 and 0.74 V through a vctrl step from 0.9 to 0.5 V (kick bench, sign-off run), a margin of at least 0.35 V. At the four crossings of the corners the margin is at least 0.36 V (kick bench on benches/crossings.toml, runs outside CI).
 
 ## Margins that moved
-The start sequence adds about 19 devices to each buffer and loads mid with four more gates. Duty at slow went from 48.27 to 48.19% (tuned bench), and the worst adjacent-phase error over the 30 mismatch samples from 4.089 to 3.923 degrees, with the mean from 2.11 to 2.06 and the standard deviation from 0.94 to 0.78 degrees (sign-off runs before and after, extracted core). The supply current at 2.0 GHz rose from 3.55 to 3.63 mA, and the flow's setup slack from the changed band_search fell from 0.0343 to 0.0102 ns.
+The start sequence adds about 19 devices to each buffer and loads mid with four more gates. Duty at slow went from 48.27 to 48.19% (tuned bench), and the worst adjacent-phase error over the 30 mismatch samples from 4.089 to 3.816 degrees, with the mean from 2.11 to 2.06 and the standard deviation from 0.94 to 0.87 degrees (sign-off runs before and after, extracted core). The supply current at 2.0 GHz rose from 3.55 to 3.63 mA, and the flow's setup slack from the changed band_search fell from 0.0343 to 0.0102 ns.
 
 ## vdd ramping with en high
 With en tied to a supply that ramps from 0 in 2 ns (startup bench, ramp copy), kick, which sets the holds, was not high during the ramp: awake follows vdd, vring follows vdd at about 0.45 of it, and kick's gate, with its weak pull-up, could not lift kick before vring turned its pull-down on. The holds came up unset, so at fast the four outputs rose together as the ramp ended, and at slow fdiv made a runt while vdd passed 0.86 V. Attempts (trial decks of the startup bench, extracted core):
@@ -53,6 +53,6 @@ With en tied to a supply that ramps from 0 in 2 ns (startup bench, ramp copy), k
 | as above with kick's pull-down doubled to 2u and 4u (as built) | clean, 43.3% | clean, 44.4% | clean, 44.2% |
 | as built with 30 fF | clean | clean | first rises out of order |
 
-The capacitor makes kick follow vdd up at power-up, and the pull-down, doubled, empties it as quickly as the old gate emptied kick alone, so the start from cold is as before. Kick's threshold on vring moved from 0.46 to 0.42 V at typical, which widens its margin on a running ring. fdiv is pulled low by kick as well, because the prescaler's output gate still floats while vdd is below the forces' threshold.
+While vdd is below about 0.75 V in the 2 ns ramp, before the holds can act, the outputs and fdiv drift up to about 0.2 V, within 0.3 of the supply of the moment (startup bench, typical). The capacitor makes kick follow vdd up at power-up, and the pull-down, doubled, empties it as quickly as the old gate emptied kick alone, so the start from cold is as before. Kick's threshold on vring moved from 0.46 to 0.42 V at typical, which widens its margin on a running ring. fdiv is pulled low by kick as well, because the prescaler's output gate still floats while vdd is below the forces' threshold.
 
 A slower ramp was tried once outside CI (20 ns from 0, one copy, extracted core). At slow it is clean. At fast, kick falls with vdd near 0.75 V and the outputs start while vdd still rises: every swing is full against the supply of the moment, and 14 swings fall short of 0.7 of the final 1.32 V. The ramp rows therefore read their levels against the ramping supply itself.

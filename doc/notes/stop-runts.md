@@ -23,4 +23,4 @@ A stop that meets an edge of the first latch is resolved by keepers of ordinary 
 
 The head device costs duty cycle, because it sits in series with the output pull-up: 48.3% at slow on the tuned bench against about 50% before. Widening it to 40u brought the outbuf_tran block deck from 48.0% to 49.8% at slow, but the hold inverter then needed about 200 ps to swing the head's gate at fast, and a stop that met clk270's fall in one copy let its next pulse rise before the head was off (sign-off run of that revision). The head stays at 20u.
 
-The same flip-flop now also releases its output at the start of a low half: its first latch lets go only while mid is low, its output's start sequence has run and stop is low, and the second latch follows while mid is high. kick, not sleep, sets both latches and cuts their keepers' pull-ups, which keeps the held state the only operating point with en low, since kick is high whenever the IP sleeps. The note on short pulses at the start gives the release's attempts. The stop figures did not move with it: narrowest pulse after en falls 48.26, 48.09 and 48.62% at typical, slow and fast (powerdown bench, sign-off run of the start sequence's revision, extracted core).
+The same flip-flop now also releases its output at the start of a low half: its first latch lets go only while mid is low, its output's start sequence has run and stop is low, and the second latch follows while mid is high. kick, not sleep, sets both latches and cuts their keepers' pull-ups, which keeps the held state the only operating point with en low, since kick is high whenever the IP sleeps. The note on short pulses at the start gives the release's attempts. The stop figures did not move with it: narrowest pulse after en falls 48.27, 48.08 and 48.60% at typical, slow and fast (powerdown bench, sign-off run of the start sequence's revision, extracted core).
