@@ -174,10 +174,10 @@ Start-up at typical from the forced latch and from cold (startup bench, sign-off
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at band 8 and 0.7 V | 1.927 GHz | 1.446 GHz | 2.462 GHz | bands bench |
-| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.69 | 1.78 | 1.59 | bands bench |
+| Frequency at band 8 and 0.7 V | 1.928 GHz | 1.447 GHz | 2.464 GHz | bands bench |
+| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.69 | 1.77 | 1.59 | bands bench |
 | Band chosen by the search | 7 | 0 | 15 | system bench |
-| f(0.7 V) / f(0.5 V) on the chosen band | 1.48 | 1.54 | 1.36 | system bench |
+| f(0.7 V) / f(0.5 V) on the chosen band | 1.48 | 1.53 | 1.36 | system bench |
 | f(0.9 V) / f(0.7 V) on the chosen band | 1.28 | 1.21 | 1.24 | system bench |
 | Highest frequency during the search | 2.21 GHz (band 4) | 1.95 GHz (band 1) | 2.46 GHz (band 8) | bands bench at 0.7 V, the search's trial bands |
 | Tuning gain at 0.7 V on the band nearest 2.0 GHz | 3.00 GHz/V | 2.74 GHz/V | 2.61 GHz/V | bands bench |

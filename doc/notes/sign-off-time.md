@@ -109,7 +109,7 @@ Wall time of each bench's run folders in the clean-clone run of .ci/run at 5 ps 
 
 ## With the start sequence
 
-The start sequence added about 19 devices to each buffer, a capacitor and four wider devices to kick's gate, and three benches' worth of copies: a third copy in the startup bench, a fifth in the powerdown bench with a longer record (17.5 ns against 16), and the new kick and stop_band benches. A transient's time a point rose by about 11% in a trial run of the startup deck (same number of points). In the clean-clone run of that revision .ci/run took 1440 s, the rows 1186 s and the planted faults 216 s, against 1276, 1092 and 149 s before.
+The start sequence added about 19 devices to each buffer, a capacitor and four wider devices to kick's gate, and three benches' worth of copies: a third copy in the startup bench, a fifth in the powerdown bench with a longer record (17.5 ns against 16), and the new kick and stop_band benches. A transient's time a point rose by about 11% in a trial run of the startup deck (same number of points). In a clean-clone run of that revision .ci/run took 1440 s, the rows 1186 s and the planted faults 216 s, against 1276, 1092 and 149 s before; a second clean-clone run of the same netlists took 1359, 1119 and 199 s. The table is the first run's.
 
 | Bench | Minutes in the run folders | Longest run (s) |
 |---|---|---|
