@@ -33,8 +33,8 @@ ven4 en4_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall+3*tstep} {vdd} {tfall
 ren1 en1_src en1 50
 ren2 en2_src en2 50
 ren3 en3_src en3 50
-ven5 en5_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall} {vdd} {tfall+100p} 0 {tfall+trearm} 0 {tfall+trearm+100p} {vdd})
 ren4 en4_src en4 50
+ven5 en5_src 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall} {vdd} {tfall+100p} 0 {tfall+trearm} 0 {tfall+trearm+100p} {vdd})
 ren5 en5_src en5 50
 
 * vctrl at 0.9 V, where the tuning branch would draw most

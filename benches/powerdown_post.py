@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from susquad import settle, start, stop, waveform
+from susquad.errors import StopError
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -83,8 +84,9 @@ sleep = "v(xip5.sleep)"
 time, waves = waveform.load(folder / "powerdown_5.txt", names + [sleep])
 t_rearm = T_FALL + T_REARM
 rises = waveform.crossings(time, waves[sleep], vdd / 2, "rise")
-if len(rises[(rises > T_FALL) & (rises < t_rearm)]):
-    print(f"# copy 5: sleep rose {(rises[rises > T_FALL][0] - T_FALL) * 1e9:.2f} ns after en fell, before en rose again")
+early = rises[(rises > T_FALL) & (rises < t_rearm)]
+if len(early):
+    raise StopError(f"copy 5: sleep rose {(early[0] - T_FALL) * 1e9:.2f} ns after en fell, before en rose again, so the case is a restart from sleep")
 outputs = {name: waves[name] for name in names}
 periods = {name: start.settled_period(time, outputs[name], vdd, name) for name in names[:4]}
 periods[names[4]] = DIVIDE * periods[names[0]]

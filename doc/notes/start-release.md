@@ -56,3 +56,6 @@ With en tied to a supply that ramps from 0 in 2 ns (startup bench, ramp copy), k
 While vdd is below about 0.75 V in the 2 ns ramp, before the holds can act, the outputs and fdiv drift up to about 0.2 V, within 0.3 of the supply of the moment (startup bench, typical). The capacitor makes kick follow vdd up at power-up, and the pull-down, doubled, empties it as quickly as the old gate emptied kick alone, so the start from cold is as before. Kick's threshold on vring moved from 0.46 to 0.42 V at typical, which widens its margin on a running ring. fdiv is pulled low by kick as well, because the prescaler's output gate still floats while vdd is below the forces' threshold.
 
 A slower ramp was tried once outside CI (20 ns from 0, one copy, extracted core). At slow it is clean. At fast, kick falls with vdd near 0.75 V and the outputs start while vdd still rises: every swing is full against the supply of the moment, and 14 swings fall short of 0.7 of the final 1.32 V. The ramp rows therefore read their levels against the ramping supply itself.
+
+## The startup bench and fault A
+In the first whole run with the start figures, the planted fault A (feedback wired to the adjacent node) was not caught: the ring never ran, the new start figures raised an error before settle_ns was printed, and the startup row had no value to fail on. The post now prints the settle figures first and leaves out only the start figures of a copy whose outputs do not run, whose rows then fail unmeasured. The fault now fails the startup row with settle_ns at the 10 ns record (faults of the clean-clone runs).
