@@ -420,6 +420,7 @@ print(f"vtoi_in_pa = {vtoi['spectrum'][OFFSET] * 1e12:.2f}")
 for name, value in parts.items():
     print(f"{name} = {value:.2f}")
 print(f"ring_4mhz_dbc = {ring_dbc:.2f}")
+print(f"vtoi_margin_db = {ring_dbc - parts['vtoi_4mhz_dbc']:.2f}")
 print(f"pn_4mhz_dbc = {total_dbc:.2f}")
 print(f"fom_dbc = {fom:.2f}")
 print("# fom_dbc is -L + 20 log10(f0/df) - 10 log10(P/1 mW) with P from vdd alone; the sub-feedback ring "

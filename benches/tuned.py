@@ -15,8 +15,8 @@ MEASURE_NS = 14.0
 
 # the typical trim, where each mismatch sample runs one transient in place of a trim
 # search. The samples' mean frequency has its own row, which fails once these go stale
-SAMPLE_BAND = 6
-SAMPLE_VCTRL = 0.6829
+SAMPLE_BAND = 7
+SAMPLE_VCTRL = 0.6968
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = os.environ["SIGNOFF_HEADER"]
