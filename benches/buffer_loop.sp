@@ -57,13 +57,14 @@ xms1_copy hm_copy out_copy ms_copy 0 sg13_lv_nmos w=1u l=0.13u
 xms2_copy ms_copy 0 0 0 sg13_lv_nmos w=1u l=0.13u
 xmp_copy ms_copy 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmf_copy hm_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xmr1_copy mr1_copy 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmr2_copy mr2_copy runb_copy mr1_copy vdd sg13_lv_pmos w=1u l=0.13u
-xmr3_copy hm_copy mid_copy mr2_copy vdd sg13_lv_pmos w=1u l=0.13u
+xmr1_copy mr1_copy 0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmr2_copy mr2_copy runb_copy mr1_copy vdd sg13_lv_pmos w=2u l=0.13u
+xmr3_copy hm_copy mid_copy mr2_copy vdd sg13_lv_pmos w=2u l=0.13u
 xmkp_copy hm_copy master_copy mkp_copy vdd sg13_lv_pmos w=0.5u l=0.13u
 xmkq_copy mkp_copy 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmkn_copy hm_copy master_copy mk_copy 0 sg13_lv_nmos w=0.5u l=0.13u
 xmks_copy mk_copy 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xmkm_copy mk_copy mid_copy 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xmin_copy master_copy hm_copy 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xmip_copy master_copy hm_copy vdd vdd sg13_lv_pmos w=1u l=0.13u
 xss1_copy hb_copy mid_copy ss1_copy 0 sg13_lv_nmos w=1.5u l=0.13u

@@ -246,6 +246,29 @@ are kept in the same table.
      - The off current is read from a transient that starts at the
        converged operating point with en low, with every device in it.
      - poweroff bench at three corners
+   * - DR21
+     - The V-to-I budgets did not reach the pushing goal. With the first
+       cascode bias (xpcb 6u) both cascodes ran in deep triode at typical,
+       the output cascode with 0.03 V across it, so the output conductance
+       was xpm2's own, 0.98 mS, and the pushing 33.6, 74.4 and 15.9 %/V at
+       typ, slow and fast. The input branches' drains follow vdd and add
+       about 0.4 mS more through the mirror ratio. A 0.25 V headroom
+       budget at slow would cost range_high.
+     - likely miss of the pushing goal; the slow headroom budget would
+       block range_high
+     - The bias diode is four times wider, so both cascodes run saturated
+       at typical and fast: 0.37, 1.88 and 0.17 mS, 18.4, 79.8 and
+       8.8 %/V. A regulated output cascode took the conductance to
+       0.022 mS at typical but the pushing only to 16.0 %/V, raised the
+       V-to-I's noise by 3.2 dB through its own amplifier and started in
+       5.5 ns at slow, so it was not kept. The headroom is budgeted at
+       typical alone, and the pushing and V-to-I noise stretch rows stay
+       unmet after three recorded attempts (see the note on supply
+       pushing).
+     - pushing bench at three corners (pushing and vtoi_noise stretch
+       rows, output conductance printed); every row rerun in the sign-off
+       run; a loop-gain deck of the regulated cascode (phase margin 72.7
+       to 86.7 degrees) for the attempt that was not kept
    * - DR23
      - The CI-time budget had no breakdown, so a change that doubled the
        device count went in unpriced. The holds and sleep circuits took one
@@ -351,3 +374,22 @@ are kept in the same table.
        cases drop en 0.6 ns before and after a clk_ref edge after done.
      - stop_band bench (band_search in d_cosim driving band 1111, three
        corners): stop_band_pulse and stop_band_hold rows; logic bench
+   * - DR29
+     - A stop that en ends before sleep clears fdiv's hold at any phase of
+       the ring. Where stop fell in the last few picoseconds of a low half
+       of mid, a buffer's first latch was left near its threshold as mid
+       rose, with the pull-down half of its keeper cut while stop is low.
+       It resolved about 80 ps into the high half, the second latch let go
+       after mid fell, and that output's first pulse was 40.3% of the
+       period (powerdown bench at typical, fifth copy, en rising 4.0 ns
+       after it fell; 46.2% with en 10 ps earlier or later). The sign-off
+       run after the stiffer V-to-I, whose ring runs 1% faster, put en at
+       that phase.
+     - a first pulse at or under 40% for a narrow range of en's phase,
+       and a restart row that passes or fails with the ring's phase
+     - The keeper's pull-down half also conducts while mid is high, and
+       the first latch's pull-up stack is twice as wide, so an hm left
+       near its threshold resolves at the start of the high half either
+       way.
+     - powerdown bench (restart_pulse row); the fifth copy's en swept over
+       a quarter period at typical, slow and fast (runs outside CI)

@@ -43,18 +43,23 @@ xhl out hold vss vss sg13_lv_nmos w=1u l=0.13u ; holds out low
 * hold flip-flop
 * Both latches set and release at the start of a low half, clocked by mid and
 * out, and kick sets them. Clocked devices sit on top and inner nodes are
-* precharged, because shared charge once set the hold mid-cycle.
+* precharged, because shared charge once set the hold mid-cycle. stop falls at
+* any time when en rises before sleep, so the first latch keeps both halves of
+* its keeper while mid is high: with the pull-down half cut, an hm left near
+* its threshold at mid's rise resolved late in the high half, and the output's
+* first pulse after release was 40% of the period.
 xms1 hm out ms vss sg13_lv_nmos w=1u l=0.13u
 xms2 ms stop vss vss sg13_lv_nmos w=1u l=0.13u
 xmp ms stop vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge
 xmf hm kick vss vss sg13_lv_nmos w=0.5u l=0.13u ; set by kick
-xmr1 mr1 stop vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmr2 mr2 runb mr1 vdd sg13_lv_pmos w=1u l=0.13u
-xmr3 hm mid mr2 vdd sg13_lv_pmos w=1u l=0.13u ; clocked
+xmr1 mr1 stop vdd vdd sg13_lv_pmos w=2u l=0.13u ; up within a low half
+xmr2 mr2 runb mr1 vdd sg13_lv_pmos w=2u l=0.13u
+xmr3 hm mid mr2 vdd sg13_lv_pmos w=2u l=0.13u ; clocked
 xmkp hm master mkp vdd sg13_lv_pmos w=0.5u l=0.13u ; resolves within a half period
 xmkq mkp kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; cut while kick sets
 xmkn hm master mk vss sg13_lv_nmos w=0.5u l=0.13u
 xmks mk stop vss vss sg13_lv_nmos w=0.5u l=0.13u ; cut while stop is low
+xmkm mk mid vss vss sg13_lv_nmos w=0.5u l=0.13u ; keeper whole while mid is high
 xmin master hm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmip master hm vdd vdd sg13_lv_pmos w=1u l=0.13u
 

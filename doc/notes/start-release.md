@@ -59,3 +59,23 @@ A slower ramp was tried once outside CI (20 ns from 0, one copy, extracted core)
 
 ## The startup bench and fault A
 In the first whole run with the start figures, the planted fault A (feedback wired to the adjacent node) was not caught: the ring never ran, the new start figures raised an error before settle_ns was printed, and the startup row had no value to fail on. The post now prints the settle figures first and leaves out only the start figures of a copy whose outputs do not run, whose rows then fail unmeasured. The fault now fails the startup row with settle_ns at the 10 ns record (faults of the clean-clone runs).
+
+## A stop ended before sleep, at every phase of en
+In the sign-off run after the cascode bias was widened, the fifth copy of the powerdown bench (en rising 4 ns after it falls) gave a narrowest pulse of 40.29% at typical, against 46.36% before. The ring now runs 1% faster, which moved the phase at which fdiv's hold clears. With en 10 ps earlier or later the figure was 46.25%, and with en at 4.1, 4.2 and 4.3 ns (about a quarter period apart, so each on another buffer's window) it was 43.16, 45.36 and 45.88%. A trace of the failing case showed stop falling 20 ps into a low half of mid. The first latch's pull-up stack had not lifted hm past the master inverter's threshold when mid rose, and with stop low the keeper's pull-down half is cut, so hm floated and resolved upward only about 80 ps into the high half. The second latch then let go 22 ps after mid fell, and the output's first rise came late.
+
+The keeper's pull-down half now also conducts while mid is high (xmkm), so an hm left near its threshold is pulled either way at once, and the first latch's pull-up stack is 2u in place of 1u, so it rises within the low half from a later stop. Fifth copy, en swept (powerdown bench, runs outside CI, extracted core):
+
+| en rises after it fell (ns) | typ before | typ after | slow after | fast after |
+|---|---|---|---|---|
+| 3.90 | | | 47.74 | 48.74 |
+| 3.95 | 46.24 | | 47.74 | 48.74 |
+| 3.99 | | 48.40 | | |
+| 4.00 | 40.29 | 48.38 | 47.26 | 48.74 |
+| 4.01 | 46.24 | 48.26 | | |
+| 4.05 | 46.25 | | 47.71 | 48.74 |
+| 4.10 | 43.16 | 48.39 | 47.71 | 48.74 |
+| 4.15 | 46.29 | | 45.74 | 48.74 |
+| 4.20 | 45.36 | 48.39 | 47.77 | 48.74 |
+| 4.30 | 45.88 | 48.39 | | |
+
+The narrowest pulse after a restart from power-down moved from 44.15 to 43.65% at typical, 42.25 to 42.09% at slow and 43.72 to 43.31% at fast, since mid carries two more gates.
