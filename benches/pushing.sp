@@ -71,11 +71,10 @@ option numdgt=12
 save v(l0) v(m0) v(h0) v(xmid.vring)
 let half = vddv/2
 
-* band search on the middle copy inside one transient, with the search's rule: a bit
-* stays while the ring runs at or above 2.0 GHz. Each trial band is switched through
-* the buffers at a pause, and the three copies are timed over four periods from 1.5 ns
-* after the switch (2 ns from the operating point for the first). The pushing is read in
-* the last trial that kept its bit, which ran the chosen band, or in a fifth for band 0.
+* band search on the middle copy, a trial band every 5 ns of one transient
+* Each trial band is switched in at a pause and timed from 1.5 ns later. The pushing
+* is read in the last trial that kept its bit, which ran the chosen band, or in a
+* fifth trial for band 0.
 setplot const
 let band = 0
 let kept = 0

@@ -257,8 +257,8 @@ are kept in the same table.
      - likely miss of the pushing goal; the slow headroom budget would
        block range_high
      - The bias diode is four times wider, so both cascodes run saturated
-       at typical and fast: 0.37, 1.88 and 0.17 mS, 18.4, 79.8 and
-       8.8 %/V. A regulated output cascode took the conductance to
+       at typical and fast: 0.37, 1.88 and 0.17 mS, 18.4, 80.1 and
+       8.8 %/V (sign-off run). A regulated output cascode took the conductance to
        0.022 mS at typical but the pushing only to 16.0 %/V, raised the
        V-to-I's noise by 3.2 dB through its own amplifier and started in
        5.5 ns at slow, so it was not kept. The headroom is budgeted at
@@ -393,3 +393,32 @@ are kept in the same table.
        way.
      - powerdown bench (restart_pulse row); the fifth copy's en swept over
        a quarter period at typical, slow and fast (runs outside CI)
+   * - DR30
+     - The 30-sample row's worst case depends on the draw. The samples are
+       drawn device by device, so one device added to each buffer drew a
+       new set, and the worst went from 3.87 to 5.91 degrees against the
+       6 degree limit. Sample 26 gives 5.79 degrees with the earlier buffer
+       and one idle device added, and 1.65 degrees without it.
+     - the row holds by 0.09 degrees, and another draw of 30 can miss it
+     - None in this revision. The buffers' first stage, whose threshold
+       offset becomes a time offset, decides the error; a wider first stage
+       costs ring load and start time, and its trade is left open.
+     - phase_error_mismatch row; sample 26 rerun outside CI with the
+       earlier buffer, with and without an idle device
+   * - DR31
+     - The stop misses at a corner crossing. Each buffer's first latch
+       takes fdiv's hold while its output is high, and where the hold
+       arrives near the output's falling edge the latch sets late and the
+       second latch cuts the output during its next high half. Powerdown
+       bench at ff, 1.08 V, 105 C, bcs: narrowest pulse 5.3%, and a runt on
+       fdiv when en rises again before sleep. The landed design before the
+       V-to-I change gave 2.1% at ss, 1.08 V, 0 C, bcs, where this revision
+       gives 41.0%.
+     - a short pulse at the stop at some corner between the signed-off
+       ones
+     - Not mended. A trial with every device of the first latch doubled
+       cleared ff at 1.08 V and gave 33.5% at ss, 0 C, bcs. The hold's
+       arrival must be placed against each output's own edge, or the set
+       given a resolution time of its own.
+     - powerdown bench at the four crossings (runs outside CI); open in
+       signoff/pending

@@ -43,11 +43,9 @@ xhl out hold vss vss sg13_lv_nmos w=1u l=0.13u ; holds out low
 * hold flip-flop
 * Both latches set and release at the start of a low half, clocked by mid and
 * out, and kick sets them. Clocked devices sit on top and inner nodes are
-* precharged, because shared charge once set the hold mid-cycle. stop falls at
-* any time when en rises before sleep, so the first latch keeps both halves of
-* its keeper while mid is high: with the pull-down half cut, an hm left near
-* its threshold at mid's rise resolved late in the high half, and the output's
-* first pulse after release was 40% of the period.
+* precharged, because shared charge once set the hold mid-cycle. When en rises
+* before sleep, stop falls at any phase, so the first latch keeps its whole
+* keeper while mid is high and an hm left near its threshold resolves at once.
 xms1 hm out ms vss sg13_lv_nmos w=1u l=0.13u
 xms2 ms stop vss vss sg13_lv_nmos w=1u l=0.13u
 xmp ms stop vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge

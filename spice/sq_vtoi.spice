@@ -49,8 +49,7 @@ xrd sdeg vss vss rppd w=1u l=2u
 * at the slow corner the mirror's output pair runs in triode and its current
 * follows vcas, so 120 uA restores vcas after an en edge or a vctrl step about
 * twice as fast as 60 uA. The diode is wide enough to leave both mirror devices
-* about 0.16 V at typical, so that the cascodes run saturated there: 0.37 mS
-* out of the rail against 0.98 mS with the 6u diode, which left them in triode
+* about 0.16 V at typical, so the cascodes run saturated there
 xncb vcas ibias vss vss sg13_lv_nmos w=12u l=1u ng=6
 xpcb vcas vcas vcs vdd sg13_lv_pmos w=24u l=0.7u ng=4 ; vcas 0.51 V at typical
 xpcs vcs sleep vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; off while asleep

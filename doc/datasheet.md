@@ -31,7 +31,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 
 ## Operation
 
-When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.02 ns at every corner (2.65 ns at typical, startup bench, sign-off run). vcas starts from vss, overshoots its bias slightly and settles from above, where the rail current no longer depends on it (see the note on restart from sleep).
+When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.05 ns at every corner (2.69 ns at typical, startup bench, sign-off run). vcas starts from vss, with both cascodes fully on, and reaches its bias of 0.51 V from below in about 10 ns. Meanwhile the frequency changes by less than 1% from 4 ns on (typical, band 8, vctrl 0.7 V, a trial run outside CI).
 
 rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 40 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
@@ -69,9 +69,9 @@ The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search 
 
 ### Power-down
 
-When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes about five ring periods after en falls, up to four for fdiv and one for the buffers. On band 8 at vctrl 0.9 V the last output is within 0.1 V of vss at most 5.7 periods after en falls at every corner (2.01, 3.22 and 1.84 ns at typical, slow and fast), and sleep follows at least 4.98 ns later at typical and 3.63 ns later at fast (at slow the record ends before sleep rises in three of the four copies), in the powerdown bench of the sign-off run on the extracted core. The 5 ns stop time in the table below holds there only. At the lowest running frequency, band 15 at vctrl 0.5 V at slow and 0 C, every pulse is still at least 48.8% of its period, the last output is within 0.1 V of vss 6.57 ns (4.9 periods) after en falls, and sleep follows 2.77 ns later. Restart from power-down takes 4.94 ns there, 0.06 ns inside the 5 ns that the restart row sets at band 8 and vctrl 0.9 V, with its narrowest pulse 42.3% of the period (`make stop-slowest`, the powerdown bench with en falling from 12 to 18 ns, extracted core).
+When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes about five ring periods after en falls, up to four for fdiv and one for the buffers. On band 8 at vctrl 0.9 V the last output is within 0.1 V of vss at most 5.9 periods after en falls at every corner (1.99, 3.35 and 1.89 ns at typical, slow and fast), and sleep follows at least 4.99 ns later at typical and 3.58 ns later at fast (at slow the record ends before sleep rises in three of the four copies), in the powerdown bench of the sign-off run on the extracted core. The 5 ns stop time in the table below holds there only. At the lowest running frequency, band 15 at vctrl 0.5 V at slow and 0 C, every pulse is still at least 48.6% of its period, the last output is within 0.1 V of vss 6.20 ns (4.8 periods) after en falls, and sleep follows 3.13 ns later. Restart from power-down takes 4.90 ns there, 0.10 ns inside the 5 ns that the restart row sets at band 8 and vctrl 0.9 V, with its narrowest pulse 42.7% of the period (`make stop-slowest`, the powerdown bench with en falling from 12 to 18 ns, extracted core).
 
-band_search takes en's fall through its two-flop synchroniser, so the band stays on the bank until 10 to 20 ns after en falls and only then returns to 1000, with the outputs held and the IP asleep. With band_search itself driving band 1111 at vctrl 0.7 V, every pulse after en falls is at least 48.4% of the running period and the band changes at least 10.7 ns after the last output is held (stop_band bench, three corners, sign-off run). Before, en low reset band_search at once and the bank stepped to band 1000 during the stop (design review, DR28). The synchroniser needs clk_ref running while en falls; rst_n still resets at once.
+band_search takes en's fall through its two-flop synchroniser, so the band stays on the bank until 10 to 20 ns after en falls and only then returns to 1000, with the outputs held and the IP asleep. With band_search itself driving band 1111 at vctrl 0.7 V, every pulse after en falls is at least 48.3% of the running period and the band changes at least 11.4 ns after the last output is held (stop_band bench, three corners, sign-off run). Before, en low reset band_search at once and the bank stepped to band 1000 during the stop (design review, DR28). The synchroniser needs clk_ref running while en falls; rst_n still resets at once.
 
 About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep. sleep cuts the V-to-I's input branches and its cascode bias, pulls the mirror gate to vdd and vring and vcas to vss, and opens each buffer's self-bias path and clamps its bias to vss. kick rises with sleep, and kick forces the dynamic nodes of the prescaler and its dummy loads and sets every hold latch. The held state is therefore the only operating point with en low, also for an IP that has never run. ibias stays driven, and its 20 uA flows to vss through the bias diode, not from vdd. The kit's models give an off sg13_lv NMOS at fast about 17 nA an um and a PMOS about 0.1 nA an um, so the fast figure comes mainly from the NMOS devices that see the supply. The split by device was not measured.
 
@@ -79,13 +79,13 @@ About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep.
 |---|---|---|---|---|---|
 | Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.030 uA | 0.003 uA | 2.37 uA | poweroff bench |
 | Highest level of any output, en low | at most 0.1 V | 0.000 V | 0.000 V | 0.000 V | poweroff bench |
-| Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.3% | 48.1% | 48.6% | powerdown bench |
-| Every output within 0.1 V of vss after en falls | at most 5 ns | 2.01 ns | 3.22 ns | 1.84 ns | powerdown bench |
-| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 2.23 ns | 3.36 ns | 1.65 ns | powerdown bench |
-| Narrowest pulse after en rises, from the held state and after a stop that en ends before sleep, share of the running period | at least 40% | 44.7% | 42.0% | 44.5% | powerdown bench |
+| Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.3% | 47.8% | 48.4% | powerdown bench |
+| Every output within 0.1 V of vss after en falls | at most 5 ns | 1.99 ns | 3.35 ns | 1.89 ns | powerdown bench |
+| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 2.21 ns | 3.39 ns | 1.64 ns | powerdown bench |
+| Narrowest pulse after en rises, from the held state and after a stop that en ends before sleep, share of the running period | at least 40% | 43.7% | 42.1% | 43.3% | powerdown bench |
 | Runts after en rises, from the held state and after a stop that en ends before sleep | none | 0 | 0 | 0 | powerdown bench |
-| Narrowest pulse after en falls, band_search driving band 1111 | at least 40% | 48.6% | 48.4% | 48.9% | stop_band bench |
-| Time from the last output held to the band's change | at least 0 ns | 12.3 ns | 10.7 ns | 11.9 ns | stop_band bench |
+| Narrowest pulse after en falls, band_search driving band 1111 | at least 40% | 48.7% | 48.3% | 49.0% | stop_band bench |
+| Time from the last output held to the band's change | at least 0 ns | 12.7 ns | 11.5 ns | 11.4 ns | stop_band bench |
 
 Figures of the sign-off run (band 1000, vctrl 0.9 V, extracted core, the other blocks as schematics). The poweroff bench reads the current from a transient that starts at the operating point with en low, after the log shows that it converged. The powerdown bench starts five copies of the IP from the same operating point, raises en at 1 ns and lowers it in four copies 0.61 ns apart from 8 ns on, which puts the stop at four phases of clk0 and of fdiv. The fifth falls with the first and rises again 4 ns later, after the stop and before sleep. Its pulse and stop figures are the worst over the copies, restart is read on the first, and the restart's pulses on the first and the fifth. The stop_band bench runs one copy with band_search in Icarus (d_cosim), forced to band 1111 from the start, and lowers en 6 ns after the band is applied. The limits are the project's own rows.
 
@@ -99,13 +99,13 @@ From en's rise on, from cold, from the latched state, from power-down and with v
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 42.3% | 44.4% | 42.3% | startup bench |
+| Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 42.6% | 44.7% | 41.8% | startup bench |
 | Runts after en rises, from cold and from the latch | none | 0 | 0 | 0 | startup bench |
 | First rises in phase order | yes | yes | yes | yes | startup bench |
-| Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 43.3% | 44.4% | 44.1% | startup bench |
+| Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 45.7% | 48.2% | 44.7% | startup bench |
 | Runts with en tied high while vdd ramps, against the supply of the moment | none | 0 | 0 | 0 | startup bench |
 | First rises in phase order while vdd ramps | yes | yes | yes | yes | startup bench |
-| vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold | at least 0 V | 0.360 V | 0.354 V | 0.390 V | kick bench |
+| vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold | at least 0 V | 0.356 V | 0.354 V | 0.381 V | kick bench |
 
 Figures of the sign-off run (band 1000 and vctrl 0.7 V in the startup bench, extracted core). With vdd ramping under en, the levels of a runt are read against the supply of the moment. kick follows vdd up at power-up through a 60 fF capacitor, so the holds are set and fdiv is held low until vring is up, also when en is already high. kick's threshold on vring is 0.422, 0.452 and 0.352 V at typical, slow and fast, and it never rises on a running ring.
 
@@ -119,46 +119,48 @@ Every row of the specification, at the three corners of the sign-off run: typica
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 550.6 |  |  | system bench, extracted |
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 550.6 | 482.8 | 500.8 | system bench, extracted |
-| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 2.651 | 4.015 | 1.823 | startup bench, extracted |
-| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0351 | 0.0452 | 0.0227 | tuned bench, extracted |
-| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 3.816 (worst of 30) |  |  | tuned bench, extracted |
-| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.62 to 48.63 | 48.19 to 48.2 | 49.04 to 49.05 | tuned bench, extracted |
-| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.06 | 0.7478 | 1.499 | bands bench, extracted |
-| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.358 | 2.483 | 4.016 | bands bench, extracted |
-| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1108 | 940.6 | 1044 | bands bench, extracted |
-| Supply current at 2.0 GHz | at most 4 mA | 3.631 |  |  | tuned bench, extracted |
-| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.393 | 0.395 | 0.448 | model bench, model against extracted |
-| Phase margin of the output buffer's self-bias loop | at least 45 deg | 70.96 | 66.91 | 74.75 | buffer_loop bench, schematic buffer |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 579.2 |  |  | system bench, extracted |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 579.2 | 352 | 537.9 | system bench, extracted |
+| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 2.689 | 4.048 | 1.845 | startup bench, extracted |
+| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0491 | 0.013 | 0.0445 | tuned bench, extracted |
+| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 5.913 (worst of 30) |  |  | tuned bench, extracted |
+| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.66 to 48.67 | 48.2 to 48.21 | 49.11 to 49.12 | tuned bench, extracted |
+| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.063 | 0.7695 | 1.462 | bands bench, extracted |
+| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.391 | 2.475 | 4.027 | bands bench, extracted |
+| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1118 | 884.7 | 1097 | bands bench, extracted |
+| Supply current at 2.0 GHz | at most 4 mA | 3.789 |  |  | tuned bench, extracted |
+| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.092 | 0.747 | 0.435 | model bench, model against extracted |
+| Phase margin of the output buffer's self-bias loop | at least 45 deg | 70.51 | 66.47 | 74.32 | buffer_loop bench, schematic buffer |
 | Failures in the self-checking bench around the model | at most 0 | 0 |  |  | logic bench, model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  | logic bench, model in Icarus |
 | Worst setup slack of the routed logic | at least 0 ns | 0.0102 |  |  | flow bench, routed logic |
 | Worst hold slack of the routed logic | at least 0 ns | 0.1005 |  |  | flow bench, routed logic |
 | Violations left after detailed routing | at most 0 | 0 |  |  | flow bench, routed logic |
-| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -98.25 | -97.65 | -98.29 | pnoise bench, estimate on extracted |
-| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3003 | 2734 | 2610 | bands bench, extracted |
-| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3003 | 2734 | 2610 | bands bench, extracted |
+| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -97.85 | -98.57 | -98.48 | pnoise bench, estimate on extracted |
+| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3063 | 2623 | 2718 | bands bench, extracted |
+| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3063 | 2623 | 2718 | bands bench, extracted |
 | rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5 |  |  | search_order bench, behavioural ring |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02964 |  |  | poweroff bench, extracted |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02964 | 0.003039 | 2.366 | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02972 |  |  | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02972 | 0.003045 | 2.373 | poweroff bench, extracted |
 | Highest level of clk0 to clk270 and fdiv with en low, which also bounds any toggling | at most 0.1 V | 0 | 0 | 0 | poweroff bench, extracted |
-| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.27 | 48.08 | 48.6 | powerdown bench, extracted |
-| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.014 | 3.216 | 1.845 | powerdown bench, extracted |
-| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.225 | 3.364 | 1.65 | powerdown bench, extracted |
-| Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 44.71 | 42.01 | 44.5 | powerdown bench, extracted |
+| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.27 | 47.76 | 48.44 | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 1.992 | 3.354 | 1.892 | powerdown bench, extracted |
+| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.21 | 3.386 | 1.645 | powerdown bench, extracted |
+| Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 43.65 | 42.09 | 43.31 | powerdown bench, extracted |
 | Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises, from power-down and after a stop before sleep | at most 0 | 0 | 0 | 0 | powerdown bench, extracted |
 | The first rises after en rises come in phase order within a period (1) or not (0), from power-down and after a stop before sleep | at least 1 | 1 | 1 | 1 | powerdown bench, extracted |
-| Narrowest output pulse after en rises from cold and from the latch, in percent of the settled period | at least 40 % | 42.33 | 44.41 | 42.26 | startup bench, extracted |
+| Narrowest output pulse after en rises from cold and from the latch, in percent of the settled period | at least 40 % | 42.63 | 44.66 | 41.76 | startup bench, extracted |
 | Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises from cold and from the latch | at most 0 | 0 | 0 | 0 | startup bench, extracted |
 | The first rises after en rises from cold and from the latch come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 1 | startup bench, extracted |
-| Narrowest output pulse with en tied high while vdd ramps from 0 in 2 ns, in percent of the settled period | at least 40 % | 43.28 | 44.36 | 44.15 | startup bench, extracted |
+| Narrowest output pulse with en tied high while vdd ramps from 0 in 2 ns, in percent of the settled period | at least 40 % | 45.7 | 48.18 | 44.67 | startup bench, extracted |
 | Swings that cross 0.3 or 0.7 of the supply of the moment and turn back, on clk0 to clk270 and fdiv, with en tied high while vdd ramps | at most 0 | 0 | 0 | 0 | startup bench, extracted |
 | The first rises with en tied high while vdd ramps come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 1 | startup bench, extracted |
-| Lowest vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold on vring | at least 0 V | 0.3598 | 0.3543 | 0.3901 | kick bench, extracted |
-| Narrowest output pulse after en falls with band_search driving band 1111, in percent of the running period | at least 40 % | 48.57 | 48.43 | 48.93 | stop_band bench, band_search in Icarus, extracted |
-| Time from the last output held to the first change of the band after en falls, with band_search driving the band | at least 0 ns | 12.29 | 10.72 | 11.89 | stop_band bench, band_search in Icarus, extracted |
-| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 1.997 (mean of 30) |  |  | tuned bench, extracted |
+| Lowest vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold on vring | at least 0 V | 0.356 | 0.3538 | 0.3811 | kick bench, extracted |
+| Narrowest output pulse after en falls with band_search driving band 1111, in percent of the running period | at least 40 % | 48.69 | 48.32 | 48.95 | stop_band bench, band_search in Icarus, extracted |
+| Time from the last output held to the first change of the band after en falls, with band_search driving the band | at least 0 ns | 12.74 | 11.51 | 11.41 | stop_band bench, band_search in Icarus, extracted |
+| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 2.011 (mean of 30) |  |  | tuned bench, extracted |
+| Frequency change on the chosen band at vctrl 0.7 V from 50 mV below to 50 mV above the supply, for 1 V and in percent of the frequency at the supply | at most 10 %/V (stretch) | 18.41 | 80.08 | 8.828 | pushing bench, extracted |
+| The ring devices' part of the phase noise at 4 MHz less the V-to-I's part | at least 0 dB (stretch) | -11.74 | -10.52 | -9.78 | pnoise bench, estimate on extracted |
 
 "Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise).
 
@@ -174,19 +176,19 @@ Start-up at typical from the forced latch and from cold (startup bench, sign-off
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at band 8 and 0.7 V | 1.928 GHz | 1.447 GHz | 2.464 GHz | bands bench |
-| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.69 | 1.77 | 1.59 | bands bench |
-| Band chosen by the search | 7 | 0 | 15 | system bench |
-| f(0.7 V) / f(0.5 V) on the chosen band | 1.48 | 1.53 | 1.36 | system bench |
-| f(0.9 V) / f(0.7 V) on the chosen band | 1.28 | 1.21 | 1.24 | system bench |
-| Highest frequency during the search | 2.21 GHz (band 4) | 1.95 GHz (band 1) | 2.46 GHz (band 8) | bands bench at 0.7 V, the search's trial bands |
-| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 3.00 GHz/V | 2.74 GHz/V | 2.61 GHz/V | bands bench |
-| vring at vctrl 0.9 V on the chosen band | 0.967 V | 0.957 V | 0.932 V | system bench |
+| Frequency at band 8 and 0.7 V | 1.961 GHz | 1.488 GHz | 2.444 GHz | bands bench |
+| Band ratio f(band 0) / f(band 15) at 0.7 V | 1.69 | 1.77 | 1.60 | bands bench |
+| Band chosen by the search | 7 | 1 | 15 | system bench |
+| f(0.7 V) / f(0.5 V) on the chosen band | 1.50 | 1.54 | 1.39 | system bench |
+| f(0.9 V) / f(0.7 V) on the chosen band | 1.27 | 1.18 | 1.26 | system bench |
+| Highest frequency during the search | 2.24 GHz (band 4) | 2.00 GHz (band 1) | 2.44 GHz (band 8) | bands bench at 0.7 V, the search's trial bands |
+| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 3.06 GHz/V | 2.62 GHz/V | 2.72 GHz/V | bands bench |
+| vring at vctrl 0.9 V on the chosen band | 0.972 V | 0.956 V | 0.933 V | system bench |
 | done after en (rst_n released at 25 ns) | 250.1 ns | 250.1 ns | 250.1 ns | system bench |
 
 Every figure in the table comes from the sign-off run on the extracted core. The highest frequency during the search is the fastest of the four trial bands on the band table at 0.7 V.
 
-The bank and the ring were sized so that band 0 at slow keeps a margin above the range_high limit once drawn. The power-down circuits in the buffers added load and took band 0 at slow from 2.59 to 2.49 GHz at vctrl 0.9 V, a margin of 13% over 2.2 GHz (bands bench, sign-off runs before and after). The ring devices are 4/3 of the first cut's and the band switches half as wide (0.6u a unit). The V-to-I's mirror runs at a ratio of 6.6 with its pair at 0.2u (140u to 925u), which keeps the output device's W/L of the earlier 600u at 0.13u and halves the input side's share of the rail noise (see the note on V-to-I noise). At slow the rail sits near 0.96 V at vctrl 0.9 V, which leaves the cascoded mirror about 0.11 V against the 0.25 V that it needs to stay saturated, so the rail current there follows the output pair's W/L and the upper tuning ratio is compressed.
+The bank and the ring were sized so that band 0 at slow keeps a margin above the range_high limit once drawn. The power-down circuits in the buffers added load and took band 0 at slow from 2.59 to 2.49 GHz at vctrl 0.9 V, and the V-to-I's wider cascode bias to 2.47 GHz, a margin of 12% over 2.2 GHz (bands bench, sign-off runs before and after). The ring devices are 4/3 of the first cut's and the band switches half as wide (0.6u a unit). The V-to-I's mirror runs at a ratio of 6.6 with its pair at 0.2u (140u to 925u), which keeps the output device's W/L of the earlier 600u at 0.13u and halves the input side's share of the rail noise (see the note on V-to-I noise). At slow the rail sits near 0.96 V at vctrl 0.9 V, which leaves the cascoded mirror about 0.12 V against the 0.25 V that it needs to stay saturated, so the rail current there follows the output pair's W/L and the upper tuning ratio is compressed. With the cascode bias raised for a stiffer V-to-I, the ratio at slow fell from 1.21 to 1.18, under the plan's 1.2, and the search at slow now ends on band 1, where 2.0 GHz is still captured with 352 MHz to spare.
 
 The frequency spread at a fixed band is wider than the band ratio at each corner, so the search ends at or next to the first band at slow and on the last band at fast. Both still capture 2.0 GHz with margin, because the chosen band's tuning range covers the rest. The prescaler, driven through a buffer, divides correctly at 3.0 GHz at slow and at 6.5 GHz at fast (prescaler_div block deck with fhigh set), well above the highest search frequency of each corner.
 
@@ -200,27 +202,28 @@ b is the band code weighted 1, 2, 4 and 8. The swing factor k grows slowly with 
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| I07 (uA) | 2141 | 1618 | 2721 |
-| S (uA/V) | 4397 | 2936 | 4962 |
-| Q (uA/V2) | 254.4 | -2652 | 506.2 |
-| K (V) | 4.296 | 4.700 | 3.814 |
-| a | 0.2695 | 0.2379 | 0.3139 |
-| C0 (fF) | 188.3 | 166.6 | 218.4 |
+| I07 (uA) | 2180 | 1672 | 2641 |
+| S (uA/V) | 4515 | 2831 | 5190 |
+| Q (uA/V2) | -193.4 | -3846 | 1874 |
+| K (V) | 4.322 | 4.725 | 3.796 |
+| a | 0.2727 | 0.2423 | 0.3157 |
+| C0 (fF) | 188.3 | 167.4 | 217.2 |
 | Cu (fF) | 8.64 | 8.64 | 8.64 |
 
 Fitted parameters at each corner (model bench, sign-off run, extracted). S and Q describe the V-to-I's transfer as the ring loads it, and a comes from the 0.5 and 0.9 V levels of both fitted bands.
 
 | Corner | Band chosen (transistors) | Band chosen (model with band_search) | Band | Transistors (GHz) | Model (GHz) | Error |
 |---|---|---|---|---|---|---|
-| typ | 6 | 7 | 5 | 2.1223 | 2.1526 | +1.43% |
-| typ | 6 | 7 | 6 | 2.0520 | 2.0752 | +1.13% |
-| typ | 6 | 7 | 7 | 1.9937 | 2.0031 | +0.47% |
-| slow | 0 | 0 | 0 | 2.0663 | 2.0663 | +0.00% |
-| slow | 0 | 0 | 1 | 1.9576 | 1.9644 | +0.35% |
-| fast | 15 | 15 | 14 | 2.0931 | 2.1024 | +0.44% |
-| fast | 15 | 15 | 15 | 2.0502 | 2.0502 | +0.00% |
+| typ | 7 | 7 | 6 | 2.0777 | 2.1004 | +1.09% |
+| typ | 7 | 7 | 7 | 2.0182 | 2.0275 | +0.46% |
+| typ | 7 | 7 | 8 | 1.9491 | 1.9594 | +0.53% |
+| slow | 1 | 1 | 0 | 2.1135 | 2.1135 | +0.00% |
+| slow | 1 | 1 | 1 | 2.0030 | 2.0098 | +0.34% |
+| slow | 1 | 1 | 2 | 1.9016 | 1.9158 | +0.75% |
+| fast | 15 | 15 | 14 | 2.0481 | 2.0570 | +0.44% |
+| fast | 15 | 15 | 15 | 2.0057 | 2.0057 | +0.00% |
 
-Agreement at vctrl 0.7 V on the band that the transistors choose and its neighbours (model bench, sign-off run, extracted), against the 3% limit. The fitted bands agree by construction. At 0.5 and 0.9 V on the fitted bands the model reads 0.3% to 1.3% high (typical). The model with band_search in Icarus chooses band 7 at typical, where the model bench's transistor rule chooses band 6 and the system bench's search band 7, because band 7 runs within one count step (2.5%) of the threshold, where the count rule may keep it.
+Agreement at vctrl 0.7 V on the band that the transistors choose and its neighbours (model bench, sign-off run, extracted), against the 3% limit. The fitted bands agree by construction. At 0.5 and 0.9 V on the fitted bands the model reads 0.3% to 1.5% high at typical. At every corner the model with band_search in Icarus, the model bench's transistor rule and the system bench's search choose the same band.
 
 ![model against transistors](img/model.png)
 
@@ -230,41 +233,62 @@ The model at 0.7 V against the transistors at each corner (model bench, sign-off
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Phase noise at 4 MHz (dBc/Hz) | -98.25 | -97.65 | -98.29 |
-| ring devices part (dBc/Hz) | -109.64 | -109.58 | -108.69 |
-| V-to-I part (dBc/Hz) | -98.58 | -97.94 | -98.70 |
-| ring devices, thermal (dBc/Hz) | -112.94 | -112.45 | -112.12 |
-| ring devices, flicker (dBc/Hz) | -112.39 | -112.72 | -111.32 |
-| V-to-I output noise at 4 MHz (pA/rtHz) | 108.70 | 90.86 | 127.32 |
-| df/dI (GHz/mA) | 0.6719 | 0.9337 | 0.5373 |
-| rail current (mA) | 2.1460 | 1.5383 | 2.6228 |
-| supply current (mA) | 3.7287 | 2.8195 | 4.7868 |
-| frequency (GHz) | 1.9952 | 1.9856 | 1.9981 |
-| ISF rms (mrad/fC) | 3.9837 | 5.0861 | 3.4718 |
-| figure of merit (dB) | 145.70 | 146.73 | 144.25 |
+| Phase noise at 4 MHz (dBc/Hz) | -97.85 | -98.57 | -98.48 |
+| ring devices part (dBc/Hz) | -109.87 | -109.46 | -108.70 |
+| V-to-I part (dBc/Hz) | -98.13 | -98.94 | -98.92 |
+| ring devices, thermal (dBc/Hz) | -112.92 | -112.63 | -112.09 |
+| ring devices, flicker (dBc/Hz) | -112.85 | -112.32 | -111.36 |
+| V-to-I output noise at 4 MHz (pA/rtHz) | 107.11 | 88.66 | 121.95 |
+| df/dI (GHz/mA) | 0.6768 | 0.8686 | 0.5335 |
+| rail current (mA) | 2.1450 | 1.6666 | 2.6235 |
+| supply current (mA) | 3.7488 | 2.9942 | 4.8219 |
+| frequency (GHz) | 1.9934 | 1.9932 | 1.9981 |
+| ISF rms (mrad/fC) | 4.0534 | 4.7987 | 3.4963 |
+| figure of merit (dB) | 145.27 | 147.43 | 144.41 |
 
-Estimate at each corner on the chain trimmed to 2.000 GHz (pnoise bench, sign-off run, extracted core, schematic V-to-I). The V-to-I's part decides the total at every corner, and the ring devices lie 11 dB lower. The supply current here includes the whole IP at the trimmed point.
+Estimate at each corner on the chain trimmed to 2.000 GHz (pnoise bench, sign-off run, extracted core, schematic V-to-I). The V-to-I's part decides the total at every corner, and the ring devices lie 9.8 to 11.7 dB lower, so the project's stretch row for the V-to-I's part at or below the ring devices' part is missed (see Supply pushing). The supply current here includes the whole IP at the trimmed point.
 
 The figure is an estimate from .noise densities through the impulse sensitivity function, not a periodic noise analysis, since ngspice has none and its devices are silent in transient. The impulse sensitivity function of p0 is measured by injected charge (2 fC of each sign at 24 phases of the trimmed 2.000 GHz cycle), and stands for the four nodes by the ring's quadrature symmetry. The ring devices' noise comes from .noise at 4 MHz at 48 instants of the cycle with the ring nodes and vring held at their transient voltages, and the V-to-I's from .noise of sq_vtoi at its running rail voltage, through the ring's measured frequency sensitivity to rail current. The buffers' noise and the noise of the 50 ohm vctrl source and of the 20 uA bias are not included. The method and the trade that quietened the V-to-I are in the note on V-to-I noise.
 
 The figure of merit is -L + 20 log10(f0/df) - 10 log10(P/1 mW) with P the whole IP's supply power. The sub-feedback quadrature ring paper (A voltage-controlled quadrature ring oscillator with interpolating inverters and a sub-feedback loop in 0.18 um CMOS, section III) gives the same figure with the opposite sign as -156.1 dBc/Hz, for its ring alone.
 
+## Supply pushing
+
+The ring runs from the V-to-I's output current alone, so the frequency follows vdd only through that current. The V-to-I is a wide-swing cascoded PMOS mirror of ratio 6.6. Its cascode bias (vcas, 0.51 V at typical) leaves each mirror device about 0.16 V, so both cascodes run saturated at typical and fast and the output conductance at the running rail is 0.37 mS. At slow the rail sits within 0.17 V of vdd at vctrl 0.7 V, the output pair runs in triode as the range at slow requires, and the conductance is 1.88 mS.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Band chosen at 0.7 V by the bench's search | 7 | 1 | 15 |
+| Frequency at vdd - 50 mV, vdd, vdd + 50 mV (GHz) | 2.0090, 2.0302, 2.0463 | 1.9000, 2.0013, 2.0603 | 2.0187, 2.0282, 2.0366 |
+| Pushing (%/V) | 18.41 | 80.08 | 8.83 |
+| Pushing (MHz/V) | 374 | 1603 | 179 |
+| Pushing below and above vdd (%/V) | 20.95, 15.86 | 101.2, 59.0 | 9.32, 8.34 |
+| Mean rail (V) | 0.893 | 0.912 | 0.843 |
+| V-to-I current at that rail (mA) | 2.199 | 1.674 | 2.680 |
+| V-to-I output conductance at that rail (mS) | 0.370 | 1.883 | 0.172 |
+
+Figures of the pushing bench in the sign-off run (extracted core, schematic V-to-I). Three copies of the IP run from the operating point at vctrl 0.7 V, at vdd and 50 mV either side, each with its own bias, en and band buffers. The band comes from a successive-approximation search in the same transient with band_search's rule, read on the middle copy over four periods from 1.5 ns after each trial band is switched in, and the pushing is read in the trial that ran the chosen band. A fourth V-to-I with its rail forced to the middle copy's mean rail gives the output conductance from two operating points 10 mV apart. The project's stretch row of 10 %/V is met at fast only. With the first cascode bias (xpcb 6u) the cascodes ran in triode at typical, and the same bench gave 33.6, 74.4 and 15.9 %/V and 0.98, 1.81 and 0.49 mS.
+
+About half of the pushing at typical comes from the input branches, not the output. Their drains follow vdd, and their output conductance (xnt 12u at 0.5 um and xnf) reaches the rail multiplied by the mirror ratio: with the rail held, the V-to-I's current moves by 0.78 mS times dVdd, of which 0.37 mS is the output conductance. A regulated output cascode was built and measured, and took the output conductance to 0.022 mS at typical but the pushing only to 16.0 %/V, while its amplifier's noise raised the V-to-I's part of the phase noise by 3.6 dB and the start at slow took 5.5 ns, so it was left out. The three attempts and their figures are in the note on supply pushing.
+
 ## Supply current
 
-At 2.000 GHz and typical the IP draws 3.63 mA from vdd (tuned bench, sign-off run), against the 4.0 mA limit. The buffers' start sequences and the wider release path added 0.08 mA to the 3.55 mA of the revision before.
+At 2.0 GHz and typical the IP draws 3.79 mA from vdd (tuned bench, sign-off run, band 7 trimmed to 2.010 GHz at 0.6964 V), against the 4.0 mA limit. The revision before drew 3.63 mA on band 6. The wider cascode bias makes the mirror's ratio more exact and raises the V-to-I's current at 0.7 V by about 2%, so band 7 now reaches 2.0 GHz at 0.7 V and the trim stays on it, and band 7's larger bank needs more ring current for the same frequency.
 
 | Part | Current | Source |
 |---|---|---|
-| Ring, through vring | 2.14 mA | pnoise bench at typical, sign-off run, band 7 trimmed to 2.000 GHz, a 0 V source in the rail |
-| V-to-I (input branch, cascode bias, enable, sleep timer and kick) | about 0.36 mA | the remainder of the tuned bench's figure |
+| Ring, through vring | 2.15 mA | pnoise bench at typical, sign-off run, band 7 trimmed to 2.000 GHz, a 0 V source in the rail |
+| V-to-I (input branch, cascode bias, enable, sleep timer and kick) | 0.48 mA, and the 20 uA of ibias | operating point of sq_vtoi alone at typical, vctrl 0.696 V, rail held at 0.888 V, a run outside CI |
 | Four buffers, hold flip-flops included | 0.94 mA before the start sequences | outbuf_tran block deck, not rerun |
 | Prescaler and its three dummy loads | 0.11 mA | prescaler_div and preload_match block decks |
 
-The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier ratio of 13.3, for about 4 dB less phase noise. The row is set at typical alone. At the fast corner the same point draws 4.75 mA (tuned bench, sign-off run). The earlier revision drew 4.47 mA at the fast and cold crossing with wcs passives, which was not rerun.
+The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier ratio of 13.3, for about 4 dB less phase noise. The row is set at typical alone. At the fast corner the same point draws 4.80 mA (tuned bench, sign-off run). The earlier revision drew 4.47 mA at the fast and cold crossing with wcs passives, which was not rerun.
 
 ## Matching
 
-The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 3.82 degrees, against 6 degrees (tuned bench, sign-off run, extracted), against 4.09 degrees before the buffers gained their start sequences and 3.48 degrees before they gained their hold circuits. Each sample runs at the typical trim (band 6, vctrl 0.6829 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.968 to 2.035 GHz (mean 1.997 GHz). Retrimming the lowest, the highest and the worst sample to 2.0 GHz moved their phase error by 0.03 degrees at most in the revision before (see the note on sign-off time). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates it, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
+The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 5.91 degrees (sample 26), against 6 degrees (tuned bench, sign-off run, extracted). The mean is 2.14 degrees and the standard deviation 1.08 degrees, and the next worst sample gives 3.73 degrees. Each sample runs at the typical trim (band 7, vctrl 0.6968 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.984 to 2.051 GHz (mean 2.011 GHz). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates the phase error, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
+
+The samples are drawn device by device in netlist order, so a device added to sq_outbuf draws a new set. The revision before, one device fewer a buffer, gave 3.87 degrees at worst (mean 2.09, sample 26 at 1.65 degrees). Sample 26 of this run, repeated with the earlier buffer and one idle NMOS added in place of the new device, gives 5.79 degrees, and with the earlier buffer alone 1.65 degrees (runs outside CI). The jump therefore comes from the redrawn samples, and the design's own change moves that sample by about 0.1 degree. The row holds with 0.09 degrees to spare, which a different draw of 30 can take away.
 
 ![mismatch samples](img/mismatch.png)
 
@@ -303,3 +327,12 @@ The power-down circuits were crossed the same way once, outside CI (`signoff sim
 | ss, 1.08 V, 0 C, passives bcs | 2.85 ns | 0.003 uA | 48.2% | 3.61 ns | 2.70 ns | 68.9 deg |
 | ff, 1.32 V, 105 C, passives wcs | 1.45 ns | 2.33 uA | 49.6% | 2.20 ns | 0.74 ns | 77.1 deg |
 
+
+The stiffer V-to-I and the hold latch's keeper of this revision were crossed once more, outside CI (`signoff sim benches/crossings.toml startup powerdown pushing kick --corner slow_hot,fast_low,slow_bcs,fast_wcs --samples 0`, extracted core). The stop misses its row at ff, 1.08 V and 105 C: an output's last pulse before its hold is 5.3% of the period, and the fifth copy's fdiv makes a runt when en rises again. The revision before gave 47.4% there but 28.3% at ss, 1.08 V and 0 C with bcs passives, and the landed design before the V-to-I change 2.1% at that crossing, so the stop's first latch can set late at some corner or other when fdiv's hold arrives near an output's falling edge. A trial with every device of the first latch doubled cleared ff at 1.08 V (48.4%) but gave 33.5% at ss, 0 C, bcs. The case is not mended and stands in signoff/pending (see the design review, DR31).
+
+| Crossing | Start-up | Narrowest start pulse | Ramp pulse | Restart | Restart pulse | Restart runts | Stop pulse | Stop | Band | Pushing | V-to-I output | kick margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 105 C, passives wcs | 3.79 ns | 44.9% | 48.0% | 3.30 ns | 44.4% | 0 | 47.6% | 3.44 ns | 1 | 75.9 %/V | 1.97 mS | 0.403 V |
+| ff, 1.08 V, 105 C, passives bcs | 2.41 ns | 44.9% | 46.4% | 2.14 ns | 44.7% | 1 | 5.3% | 2.39 ns | 13 | 39.4 %/V | 1.14 mS | 0.405 V |
+| ss, 1.08 V, 0 C, passives bcs | 3.88 ns | 43.8% | 47.9% | 3.25 ns | 41.0% | 0 | 41.0% | 3.42 ns | 2 | 92.8 %/V | 2.52 mS | 0.358 V |
+| ff, 1.32 V, 105 C, passives wcs | 2.03 ns | 40.5% | 43.3% | 1.71 ns | 41.0% | 0 | 48.5% | 2.06 ns | 10 | 7.9 %/V | 0.14 mS | 0.371 V |

@@ -126,3 +126,24 @@ The start sequence added about 19 devices to each buffer, a capacitor and four w
 | all | 148.0 | |
 
 The system bench at fast is the longest run at 910 s, just over the plan's 15 minutes for a single run; it took 748 and 933 s in two runs of the revision before, so the figure moves with how the runs overlap on the machine.
+
+## With the pushing bench
+
+The pushing bench runs three copies of the IP for 21 ns at each corner, its band search inside the same transient (a first version with a transient for each trial took 6 minutes at typical, this one about 3). The same revision widened the V-to-I's cascode bias and added one device to each buffer's hold. In the clean-clone run of that revision .ci/run took 1493 s, the rows 1232 s and the planted faults 210 s.
+
+| Bench | Minutes in the run folders | Longest run (s) |
+|---|---|---|
+| system | 35.4 | 805 (fast) |
+| bands | 34.8 | 788 (fast) |
+| tuned | 20.5 | 142 (fast) |
+| powerdown | 13.0 | 299 (fast) |
+| pnoise | 11.9 | 253 (typical) |
+| pushing | 10.1 | 246 (fast) |
+| model | 6.5 | 145 (typical) |
+| startup | 4.7 | 115 (fast) |
+| stop_band | 4.0 | 85 (fast) |
+| kick | 2.8 | 61 (typical) |
+| flow, poweroff, logic, search_order, buffer_loop | 2.4 | 84 (flow) |
+| all | 146.0 | |
+
+The run folders' times are read from the first and last file written in each, leaving out the link to the band search's simulation model, whose time is that of its build.

@@ -27,6 +27,6 @@ Attempt 2 drives the output cascode's gate from an amplifier that holds x2 at x1
 
 Attempt 3 lengthens both cascodes to 0.2 um (140u and 925u, as the mirror pair) and drops the 1 pF vcas reservoir, since the longer cascodes' gates hold about 1 pF more, and lowers the mirror ratio to 4.4 (xpm1 210u, xpc1 210u, the input branches and their switch 1.5 times wider) for noise. The V-to-I's noise fell from 108.7 to 93.6 pA/rtHz (0.6 dB on the phase noise) for 0.16 mA more supply, but the narrowest start pulse at slow fell to 39.4% from cold and the stop at slow left a pulse of 1.9% of the period.
 
-Only attempt 1 holds every row it was run against, so it is the design. The V-to-I's part of the phase noise stays about 11 dB above the ring devices' part in every attempt, because xpm1's drain noise reaches the rail multiplied by the mirror ratio (70% of the V-to-I's noise power at 4 MHz) and xpm2 alone gives -108.2 dBc/Hz, 1.5 dB above the ring's whole part. Halving the mirror's gm/I or lengthening the pair would need the headroom that the cascodes now use, and the earlier trials of a filter on xpm2's gate stopped the start (see the note on V-to-I noise). Both stretch rows are printed unmet.
+Only attempt 1 holds every row it was run against, so it is the design. In the sign-off run of the landed revision (attempt 1 with the hold latch's keeper change of that revision) the pushing bench gave 18.41, 80.08 and 8.83 %/V and 0.370, 1.883 and 0.172 mS, and the pnoise bench a V-to-I part of -98.13, -98.94 and -98.92 dBc/Hz against the ring devices' -109.87, -109.46 and -108.70 dBc/Hz at typ, slow and fast. Start-up at slow took 4.05 ns and range_high at slow is 2.475 GHz (bands bench). The supply at 2.0 GHz rose from 3.63 to 3.79 mA, because the trim at typical now ends on band 7 (see the datasheet's Supply current). The V-to-I's part of the phase noise stays about 11 dB above the ring devices' part in every attempt, because xpm1's drain noise reaches the rail multiplied by the mirror ratio (70% of the V-to-I's noise power at 4 MHz) and xpm2 alone gives -108.2 dBc/Hz, 1.5 dB above the ring's whole part. Halving the mirror's gm/I or lengthening the pair would need the headroom that the cascodes now use, and the earlier trials of a filter on xpm2's gate stopped the start (see the note on V-to-I noise). Both stretch rows are printed unmet.
 
 A further trial, not counted as an attempt, biased the input switch xsw from an NMOS diode stack fed from vcas's mirror instead of from awake, so that node sum would follow vss instead of vdd. At the operating point of the V-to-I alone the node still moved by 0.36 V/V with vdd and the supply sensitivity stayed at 0.72 mS, because xnt then ran near triode. A cascode on the input branches with a bias that holds its own against vdd is the remaining lever for the pushing.
