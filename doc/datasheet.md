@@ -254,7 +254,7 @@ The figure of merit is -L + 20 log10(f0/df) - 10 log10(P/1 mW) with P the whole 
 
 ## Supply pushing
 
-The ring runs from the V-to-I's output current alone, so the frequency follows vdd only through that current. The V-to-I is a wide-swing cascoded PMOS mirror of ratio 6.6. Its cascode bias (vcas, 0.51 V at typical) leaves each mirror device about 0.16 V, so both cascodes run saturated at typical and fast and the output conductance at the running rail is 0.37 mS. At slow the rail sits within 0.17 V of vdd at vctrl 0.7 V, the output pair runs in triode as the range at slow requires, and the conductance is 1.88 mS.
+The ring runs from the V-to-I's output current alone, so the frequency follows vdd mainly through that current. The V-to-I is a wide-swing cascoded PMOS mirror of ratio 6.6. Its cascode bias (vcas, 0.51 V at typical) leaves each mirror device about 0.16 V, so both cascodes run saturated at typical and fast and the output conductance at the running rail is 0.37 mS. At slow the rail sits within 0.17 V of vdd at vctrl 0.7 V, the output pair runs in triode as the range at slow requires, and the conductance is 1.88 mS.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -269,7 +269,7 @@ The ring runs from the V-to-I's output current alone, so the frequency follows v
 
 Figures of the pushing bench in the sign-off run (extracted core, schematic V-to-I). Three copies of the IP run from the operating point at vctrl 0.7 V, at vdd and 50 mV either side, each with its own bias, en and band buffers. The band comes from a successive-approximation search in the same transient with band_search's rule, read on the middle copy over four periods from 1.5 ns after each trial band is switched in, and the pushing is read in the trial that ran the chosen band. A fourth V-to-I with its rail forced to the middle copy's mean rail gives the output conductance from two operating points 10 mV apart. The project's stretch row of 10 %/V is met at fast only. With the first cascode bias (xpcb 6u) the cascodes ran in triode at typical, and the same bench gave 33.6, 74.4 and 15.9 %/V and 0.98, 1.81 and 0.49 mS.
 
-About half of the pushing at typical comes from the input branches, not the output. Their drains follow vdd, and their output conductance (xnt 12u at 0.5 um and xnf) reaches the rail multiplied by the mirror ratio: with the rail held, the V-to-I's current moves by 0.78 mS times dVdd, of which 0.37 mS is the output conductance. A regulated output cascode was built and measured, and took the output conductance to 0.022 mS at typical but the pushing only to 16.0 %/V, while its amplifier's noise raised the V-to-I's part of the phase noise by 3.6 dB and the start at slow took 5.5 ns, so it was left out. The three attempts and their figures are in the note on supply pushing.
+About half of the pushing at typical comes from the input branches, not the output. Their drains follow vdd, and their output conductance (xnt 12u at 0.5 um and xnf) reaches the rail multiplied by the mirror ratio: with the rail held, the V-to-I's current moves by 0.78 mS times dVdd, of which 0.37 mS is the output conductance (operating points of sq_vtoi alone at typical, a run outside CI). A regulated output cascode was built and measured, and took the output conductance to 0.022 mS at typical but the pushing only to 16.0 %/V, while its amplifier's noise raised the V-to-I's part of the phase noise by 3.6 dB and the start at slow took 5.5 ns, so it was left out. The three attempts and their figures are in the note on supply pushing.
 
 ## Supply current
 

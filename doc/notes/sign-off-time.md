@@ -129,7 +129,7 @@ The system bench at fast is the longest run at 910 s, just over the plan's 15 mi
 
 ## With the pushing bench
 
-The pushing bench runs three copies of the IP for 21 ns at each corner, its band search inside the same transient (a first version with a transient for each trial took 6 minutes at typical, this one about 3). The same revision widened the V-to-I's cascode bias and added one device to each buffer's hold. In the clean-clone run of that revision .ci/run took 1493 s, the rows 1232 s and the planted faults 210 s.
+The pushing bench runs three copies of the IP for 21 ns at each corner, its band search inside the same transient (a first version with a transient for each trial took 6 minutes at typical, this one about 3). The same revision widened the V-to-I's cascode bias and added one device to each buffer's hold. In the clean-clone run of that revision .ci/run took 1493 s, the rows 1232 s and the planted faults 210 s, and a second clean-clone run of the same netlists, with the same figures, took 1326, 1093 and 187 s. The table is the first run's.
 
 | Bench | Minutes in the run folders | Longest run (s) |
 |---|---|---|

@@ -9,7 +9,7 @@ At typical the diode-connected xpcb held vcas at 0.26 V. That left xpm2 0.28 V a
 The output conductance is only part of the pushing. With the rail held and vdd moved by 10 mV either side (operating points of the V-to-I alone at typical, rail 0.9 V), the current moved by 0.78 mS x dVdd with the wider diode of attempt 1, of which 0.37 mS is the output conductance. The rest comes from the input branches. Their drains (node sum) sit one Vsg below vdd and follow it, and xnt (12u/0.5u, gds 106 uS, about 50 uS after its degeneration) and xnf (21 uS) then reach the rail multiplied by the mirror ratio. With an ideal current source in place of both branches the supply sensitivity fell to the output conductance alone (0.30 against 0.71 mS, attempt 3's sizes).
 
 ## Measurement
-The pushing bench (benches/pushing.sp) runs three copies of the IP from the operating point, at vdd and 50 mV either side, each with its own bias, en and band buffers. The band comes from a search inside the same transient with band_search's rule (a bit stays while the middle copy runs at or above 2.0 GHz), each trial band switched at a pause and timed over four periods from 1.5 ns after the switch. The pushing is read in the trial that ran the chosen band, and a fourth V-to-I with its rail forced to the middle copy's mean rail gives the output conductance from two operating points 10 mV apart. At typical its trials read band 7 at 1.997 GHz where a 5 ns trial from the operating point reads 2.005 GHz, because vcas still drifts by 0.2% over the first 15 ns, so at typical the bench may end one band faster than the pnoise and tuned benches. Pushing barely depends on the band (33.76 %/V on band 7 and on band 6 at typical in the first design). One run at a corner takes about 3 minutes.
+The pushing bench (benches/pushing.sp) runs three copies of the IP from the operating point, at vdd and 50 mV either side, each with its own bias, en and band buffers. The band comes from a search inside the same transient with band_search's rule (a bit stays while the middle copy runs at or above 2.0 GHz), each trial band switched at a pause and timed over four periods from 1.5 ns after the switch. The pushing is read in the trial that ran the chosen band, and a fourth V-to-I with its rail forced to the middle copy's mean rail gives the output conductance from two operating points 10 mV apart. In the first design at typical, its trial read band 7 at 1.997 GHz where a 5 ns trial from the operating point reads 2.005 GHz, because vcas still drifts by 0.2% over the first 15 ns, and the bench ended on band 6, one band faster than the pnoise and tuned benches. With the design it ends on the pnoise bench's band at every corner (7, 1 and 15). Pushing barely depends on the band (33.76 %/V on band 7 and on band 6 at typical in the first design). One run at a corner takes about 3 minutes.
 
 ## Attempts
 Every attempt starts from the landed design and runs on the extracted core with the schematic V-to-I. Pushing and output conductance are from the pushing bench, phase noise from the pnoise bench at typical, start-up from the startup bench at slow, restart and stop from the powerdown bench at slow, and f(0.9) of band 0 at slow (range_high) from a 5 ns transient from the operating point (the first design gives 2.499 GHz there, against 2.487 GHz in the bands bench). Supply is the pnoise bench's, at its own trim. Each is a `signoff sim ... --corner C` run of a scratch copy.
@@ -27,6 +27,6 @@ Attempt 2 drives the output cascode's gate from an amplifier that holds x2 at x1
 
 Attempt 3 lengthens both cascodes to 0.2 um (140u and 925u, as the mirror pair) and drops the 1 pF vcas reservoir, since the longer cascodes' gates hold about 1 pF more, and lowers the mirror ratio to 4.4 (xpm1 210u, xpc1 210u, the input branches and their switch 1.5 times wider) for noise. The V-to-I's noise fell from 108.7 to 93.6 pA/rtHz (0.6 dB on the phase noise) for 0.16 mA more supply, but the narrowest start pulse at slow fell to 39.4% from cold and the stop at slow left a pulse of 1.9% of the period.
 
-Only attempt 1 holds every row it was run against, so it is the design. In the sign-off run of the landed revision (attempt 1 with the hold latch's keeper change of that revision) the pushing bench gave 18.41, 80.08 and 8.83 %/V and 0.370, 1.883 and 0.172 mS, and the pnoise bench a V-to-I part of -98.13, -98.94 and -98.92 dBc/Hz against the ring devices' -109.87, -109.46 and -108.70 dBc/Hz at typ, slow and fast. Start-up at slow took 4.05 ns and range_high at slow is 2.475 GHz (bands bench). The supply at 2.0 GHz rose from 3.63 to 3.79 mA, because the trim at typical now ends on band 7 (see the datasheet's Supply current). The V-to-I's part of the phase noise stays about 11 dB above the ring devices' part in every attempt, because xpm1's drain noise reaches the rail multiplied by the mirror ratio (70% of the V-to-I's noise power at 4 MHz) and xpm2 alone gives -108.2 dBc/Hz, 1.5 dB above the ring's whole part. Halving the mirror's gm/I or lengthening the pair would need the headroom that the cascodes now use, and the earlier trials of a filter on xpm2's gate stopped the start (see the note on V-to-I noise). Both stretch rows are printed unmet.
+Only attempt 1 holds every row it was run against, so it is the design. In the clean-clone sign-off run of the revision that carries attempt 1 (with a change to the buffers' hold latch made at the same time) the pushing bench gave 18.41, 80.08 and 8.83 %/V and 0.370, 1.883 and 0.172 mS, and the pnoise bench a V-to-I part of -98.13, -98.94 and -98.92 dBc/Hz against the ring devices' -109.87, -109.46 and -108.70 dBc/Hz at typ, slow and fast. Start-up at slow took 4.05 ns and range_high at slow is 2.475 GHz (bands bench). The supply at 2.0 GHz rose from 3.63 to 3.79 mA, because the trim at typical now ends on band 7 (see the datasheet's Supply current). The V-to-I's part of the phase noise stays about 11 dB above the ring devices' part in every attempt, because xpm1's drain noise reaches the rail multiplied by the mirror ratio (62 to 70% of the V-to-I's noise power at 4 MHz) and xpm2 alone gives -108.2 dBc/Hz, 1.5 dB above the ring's whole part. Halving the mirror's gm/I or lengthening the pair would need the headroom that the cascodes now use, and the earlier trials of a filter on xpm2's gate stopped the start (see the note on V-to-I noise). Both stretch rows are printed unmet.
 
 A further trial, not counted as an attempt, biased the input switch xsw from an NMOS diode stack fed from vcas's mirror instead of from awake, so that node sum would follow vss instead of vdd. At the operating point of the V-to-I alone the node still moved by 0.36 V/V with vdd and the supply sensitivity stayed at 0.72 mS, because xnt then ran near triode. A cascode on the input branches with a bias that holds its own against vdd is the remaining lever for the pushing.
