@@ -84,7 +84,7 @@ make system    # the whole circuit with the band search at the typical corner
 make test      # the measurement package's tests
 ```
 
-Both install their Python packages first, and `make system` also builds the band search's simulation model and the core's layout, whose extracted netlist it simulates. It runs for about 10 minutes on one core (601 s in a fresh clone, the machine otherwise idle). `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs both sign-off configurations, and `make crossings` runs the sign-off benches at the four corner crossings. `make stop-slowest` runs the powerdown bench at the lowest running frequency (band 15, vctrl 0.5 V, slow corner), where the 5 ns stop row, which is set at band 8 and vctrl 0.9 V, prints as missed. `make plots` redraws the datasheet's plots from the last `make signoff`. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
+Both install their Python packages first, and `make system` also builds the band search's simulation model and the core's layout, whose extracted netlist it simulates. It runs for about 10 minutes on one core (563 s in a fresh clone, the machine otherwise idle). `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs both sign-off configurations, and `make crossings` runs the sign-off benches at the four corner crossings. `make stop-slowest` runs the powerdown bench at the lowest running frequency (band 15, vctrl 0.5 V, slow corner), where the 5 ns stop row, which is set at band 8 and vctrl 0.9 V, prints as missed. `make plots` redraws the datasheet's plots from the last `make signoff`. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
 
 ## Layout of the project
 

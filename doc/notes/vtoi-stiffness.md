@@ -12,7 +12,7 @@ The output conductance is only part of the pushing. With the rail held and vdd m
 The pushing bench (benches/pushing.sp) runs three copies of the IP from the operating point, at vdd and 50 mV either side, each with its own bias, en and band buffers. The band comes from a search inside the same transient with band_search's rule (a bit stays while the middle copy runs at or above 2.0 GHz), each trial band switched at a pause and timed over four periods from 1.5 ns after the switch. The pushing is read in the trial that ran the chosen band, and a fourth V-to-I with its rail forced to the middle copy's mean rail gives the output conductance from two operating points 10 mV apart. In the first design at typical, its trial read band 7 at 1.997 GHz where a 5 ns trial from the operating point reads 2.005 GHz, because vcas still drifts by 0.2% over the first 15 ns, and the bench ended on band 6, one band faster than the pnoise and tuned benches. With the design it ends on the pnoise bench's band at every corner (7, 1 and 15). Pushing barely depends on the band (33.76 %/V on band 7 and on band 6 at typical in the first design). One run at a corner takes about 3 minutes.
 
 ## Attempts
-Every attempt starts from the landed design and runs on the extracted core with the schematic V-to-I. Pushing and output conductance are from the pushing bench, phase noise from the pnoise bench at typical, start-up from the startup bench at slow, restart and stop from the powerdown bench at slow, and f(0.9) of band 0 at slow (range_high) from a 5 ns transient from the operating point (the first design gives 2.499 GHz there, against 2.487 GHz in the bands bench). Supply is the pnoise bench's, at its own trim. Each is a `signoff sim ... --corner C` run of a scratch copy.
+Every attempt starts from the landed design and runs on the extracted core with the schematic V-to-I. Pushing and output conductance are from the pushing bench, phase noise from the pnoise bench at typical, start-up from the startup bench at slow, restart and stop from the powerdown bench at slow, and f(0.9) of band 0 at slow (range_high) from a 5 ns transient from the operating point (the first design gives 2.499 GHz there, against 2.487 GHz in the bands bench). Supply is the pnoise bench's, at its own trim. Each is a `signoff sim ... --corner C` run of a scratch copy. The scratch copies, and the loop-gain deck of attempt 2 (a copy of sq_vtoi opened at the cascode's gate, whose closed-loop rail current matched the cell's within 1.4% over 10 kHz to 10 GHz, the kick gate's load on the rail being left out), are not kept in the project.
 
 | | Output conductance, typ / slow / fast (mS) | Pushing, typ / slow / fast (%/V) | V-to-I / ring part at 4 MHz, typ (dBc/Hz) | Start-up at slow (ns) | Narrowest start pulse at slow (%) | f(0.9) band 0 at slow (GHz) | Supply (mA) |
 |---|---|---|---|---|---|---|---|
