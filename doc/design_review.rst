@@ -260,7 +260,7 @@ are kept in the same table.
        at typical and fast: 0.37, 1.88 and 0.17 mS, 18.4, 80.1 and
        8.8 %/V (sign-off run). A regulated output cascode took the conductance to
        0.022 mS at typical but the pushing only to 16.0 %/V, raised the
-       V-to-I's noise by 3.2 dB through its own amplifier and started in
+       V-to-I's current noise by 3.2 dB through its own amplifier and started in
        5.5 ns at slow, so it was not kept. The headroom is budgeted at
        typical alone, and the pushing and V-to-I noise stretch rows stay
        unmet after three recorded attempts (see the note on supply
@@ -394,10 +394,9 @@ are kept in the same table.
      - powerdown bench (restart_pulse row); the fifth copy's en swept over
        a quarter period at typical, slow and fast (runs outside CI)
    * - DR30
-     - The 30-sample row's worst case depends on the draw. The samples are
-       drawn device by device, so one device added to each buffer drew a
-       new set, and the worst went from 3.87 to 5.91 degrees against the
-       6 degree limit. Sample 26 gives 5.79 degrees with the earlier buffer
+     - The 30-sample row's worst case depends on the draw. One device
+       added to each buffer changed every sample's draws, and the worst
+       went from 3.87 to 5.91 degrees against the 6 degree limit. Sample 26 gives 5.79 degrees with the earlier buffer
        and one idle device added, and 1.65 degrees without it.
      - the row holds by 0.09 degrees, and another draw of 30 can miss it
      - None in this revision. The buffers' first stage, whose threshold
@@ -407,9 +406,10 @@ are kept in the same table.
        earlier buffer, with and without an idle device
    * - DR31
      - The stop misses at a corner crossing. Each buffer's first latch
-       takes fdiv's hold while its output is high, and where the hold
-       arrives near the output's falling edge the latch sets late and the
-       second latch cuts the output during its next high half. Powerdown
+       takes fdiv's hold while its output is high. The output edges show
+       one output's last pulse cut at both ends as its hold arrives, which
+       points to the latch setting late when the hold comes near that
+       output's falling edge (inner nodes not traced at the crossing). Powerdown
        bench at ff, 1.08 V, 105 C, bcs: narrowest pulse 5.3%, and a runt on
        fdiv when en rises again before sleep. The landed design before the
        V-to-I change gave 2.1% at ss, 1.08 V, 0 C, bcs, where this revision

@@ -31,7 +31,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 
 ## Operation
 
-When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.05 ns at every corner (2.69 ns at typical, startup bench, sign-off run). vcas starts from vss, with both cascodes fully on, and reaches its bias of 0.51 V from below in about 10 ns. Meanwhile the frequency changes by less than 1% from 4 ns on (typical, band 8, vctrl 0.7 V, a trial run outside CI).
+When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.05 ns at every corner (2.69 ns at typical, startup bench, sign-off run). vcas starts from vss, with both cascodes fully on, and reaches its bias of 0.51 V from below in about 10 ns. Meanwhile the frequency changes by less than 1% from 4 ns on (typical, band 8, vctrl 0.7 V, extracted core, a trial run outside CI).
 
 rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 40 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
@@ -288,7 +288,7 @@ The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier 
 
 The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 5.91 degrees (sample 26), against 6 degrees (tuned bench, sign-off run, extracted). The mean is 2.14 degrees and the standard deviation 1.08 degrees, and the next worst sample gives 3.73 degrees. Each sample runs at the typical trim (band 7, vctrl 0.6968 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.984 to 2.051 GHz (mean 2.011 GHz). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates the phase error, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
 
-The samples are drawn device by device in netlist order, so a device added to sq_outbuf draws a new set. The revision before, one device fewer a buffer, gave 3.87 degrees at worst (mean 2.09, sample 26 at 1.65 degrees). Sample 26 of this run, repeated with the earlier buffer and one idle NMOS added in place of the new device, gives 5.79 degrees, and with the earlier buffer alone 1.65 degrees (runs outside CI). The jump therefore comes from the redrawn samples, and the design's own change moves that sample by about 0.1 degree. The row holds with 0.09 degrees to spare, which a different draw of 30 can take away.
+A device added to sq_outbuf changes the draws of every sample, as the runs below show. The revision before, one device fewer a buffer, gave 3.87 degrees at worst (mean 2.09, sample 26 at 1.65 degrees, its clean-clone sign-off run). Sample 26 of this run, repeated with the earlier buffer and one idle NMOS added in place of the new device, gives 5.79 degrees, and with the earlier buffer alone 1.65 degrees (runs outside CI). The jump therefore comes from the redrawn samples, and the design's own change moves that sample by about 0.1 degree. The row holds with 0.09 degrees to spare, which a different draw of 30 can take away.
 
 ![mismatch samples](img/mismatch.png)
 
@@ -328,7 +328,7 @@ The power-down circuits were crossed the same way once, outside CI (`signoff sim
 | ff, 1.32 V, 105 C, passives wcs | 1.45 ns | 2.33 uA | 49.6% | 2.20 ns | 0.74 ns | 77.1 deg |
 
 
-The stiffer V-to-I and the hold latch's keeper of this revision were crossed once more, outside CI (`signoff sim benches/crossings.toml startup powerdown pushing kick --corner slow_hot,fast_low,slow_bcs,fast_wcs --samples 0`, extracted core). The stop misses its row at ff, 1.08 V and 105 C: an output's last pulse before its hold is 5.3% of the period, and the fifth copy's fdiv makes a runt when en rises again. The revision before gave 47.4% there but 28.3% at ss, 1.08 V and 0 C with bcs passives, and the landed design before the V-to-I change 2.1% at that crossing, so the stop's first latch can set late at some corner or other when fdiv's hold arrives near an output's falling edge. A trial with every device of the first latch doubled cleared ff at 1.08 V (48.4%) but gave 33.5% at ss, 0 C, bcs. The case is not mended and stands in signoff/pending (see the design review, DR31).
+The stiffer V-to-I and the hold latch's keeper of this revision were crossed once more, outside CI (`signoff sim benches/crossings.toml startup powerdown pushing kick --corner slow_hot,fast_low,slow_bcs,fast_wcs --samples 0`, extracted core). The stop misses its row at ff, 1.08 V and 105 C: an output's last pulse before its hold is 5.3% of the period, and the fifth copy's fdiv makes a runt when en rises again. The revision before gave 47.4% there but 28.3% at ss, 1.08 V and 0 C with bcs passives, and the landed design before the V-to-I change 2.1% at that crossing (the same bench, also outside CI). At ff and 1.08 V the outputs show one output's last pulse cut at both ends as its hold arrives, which points to the stop's first latch setting late when fdiv's hold comes near that output's falling edge. The latch's inner nodes were not traced at the crossing. A trial with every device of the first latch doubled cleared ff at 1.08 V (48.4%) but gave 33.5% at ss, 0 C, bcs. The case is not mended and stands in signoff/pending (see the design review, DR31).
 
 | Crossing | Start-up | Narrowest start pulse | Ramp pulse | Restart | Restart pulse | Restart runts | Stop pulse | Stop | Band | Pushing | V-to-I output | kick margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
