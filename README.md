@@ -24,7 +24,7 @@ Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv de
 
 ## Results
 
-sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, made by .ci/run in a clean clone, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. Its last line is SIGNOFF PASS. signoff/pending lists the two stretch rows that stay unmet after three recorded attempts, the supply pushing and the V-to-I's share of the phase noise, which gate nothing and are printed as missed, and one case outside CI: the stop makes a short pulse at the ff, 1.08 V, 105 C crossing of the corners (see Crossings in the datasheet). In that run the rows took 1093 s and the planted faults 187 s, and .ci/run took 1326 s in all on 8 cores, within the specification's 30-minute aim for CI (1493 s in an earlier clean-clone run of the same netlists, with the same figures). Every transient runs at a 5 ps maximum step, and the note on sign-off time (doc/notes/sign-off-time.md) gives the figures at 2 and 5 ps and the time of each bench. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
+sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, made by .ci/run in a clean clone, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. Its last line is SIGNOFF PASS. signoff/pending lists the two stretch rows that stay unmet after three recorded attempts, the supply pushing and the V-to-I's share of the phase noise, which gate nothing and are printed as missed, and two cases outside CI: the stop makes a short pulse at the ff, 1.08 V, 105 C crossing of the corners (see Crossings in the datasheet), and at the lowest running frequency the stop takes 6.2 ns against the 5 ns that its row sets at band 8. In that run the rows took 1093 s and the planted faults 187 s, and .ci/run took 1326 s in all on 8 cores, within the specification's 30-minute aim for CI (1493 s in an earlier clean-clone run of the same netlists, with the same figures). Every transient runs at a 5 ps maximum step, and the note on sign-off time (doc/notes/sign-off-time.md) gives the figures at 2 and 5 ps and the time of each bench. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
