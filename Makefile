@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/susquad.toml
 
-.PHONY: all setup rtl test system logic flow signoff crossings tables layout rules plots stop-slowest clean
+.PHONY: all setup rtl test system logic flow signoff crossings stop-sweep tables layout rules plots clean
 
 all: rtl
 
@@ -29,11 +29,19 @@ signoff: setup rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
-crossings: setup rtl layout
-	signoff sim benches/crossings.toml startup tuned bands buffer_loop system --corner slow_hot,fast_low,slow_bcs,fast_wcs --samples 0
+CROSSINGS := slow_hot,fast_low,slow_bcs,fast_wcs
+ALL_CORNERS := typ,slow,fast,$(CROSSINGS)
 
-stop-slowest: setup layout
-	-signoff sim $(CONFIG) powerdown --corner slow --at band=15 --at vlevel=0.5 --at tfall=12e-9 --at tstep=2e-9 --at tend=28e-9 --out build/stop-slowest
+crossings: setup rtl layout
+	signoff sim benches/crossings.toml system startup bands tuned buffer_loop model pnoise poweroff powerdown kick stop_band pushing --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the stop and restart at the fastest and slowest ring and on each corner's chosen band
+stop-sweep: setup layout
+	signoff sim benches/crossings.toml powerdown --corner $(ALL_CORNERS) --at band=0 --at vlevel=0.9 --samples 0 --out build/stop-sweep/fastest
+	signoff sim benches/crossings.toml powerdown --corner $(ALL_CORNERS) --at band=15 --at vlevel=0.5 --at tfall=12e-9 --at tstep=2e-9 --at tend=33e-9 --samples 0 --out build/stop-sweep/slowest
+	for pair in typ:7 slow:1 fast:15 slow_hot:1 fast_low:14 slow_bcs:2 fast_wcs:11; do \
+	  signoff sim benches/crossings.toml powerdown --corner $${pair%%:*} --at band=$${pair##*:} --at vlevel=0.9 --samples 0 --out build/stop-sweep/chosen_$${pair%%:*} || exit 1; \
+	done
 
 tables:
 	$(PYTHON) sizing/devtables.py

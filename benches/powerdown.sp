@@ -94,5 +94,12 @@ wrdata powerdown_2.txt v(c2_0) v(c2_90) v(c2_180) v(c2_270) v(c2_fdiv) v(xip2.sl
 wrdata powerdown_3.txt v(c3_0) v(c3_90) v(c3_180) v(c3_270) v(c3_fdiv) v(xip3.sleep)
 wrdata powerdown_4.txt v(c4_0) v(c4_90) v(c4_180) v(c4_270) v(c4_fdiv) v(xip4.sleep)
 wrdata powerdown_5.txt v(c5_0) v(c5_90) v(c5_180) v(c5_270) v(c5_fdiv) v(xip5.sleep)
+
+* hold flip-flops of every buffer, for their timing margins
+wrdata powerdown_latches_1.txt v(xip1.xbuf0.mid) v(xip1.xbuf0.master) v(xip1.xbuf0.held) v(xip1.xbuf0.master2) v(xip1.xbuf0.hold) v(xip1.xbuf90.mid) v(xip1.xbuf90.master) v(xip1.xbuf90.held) v(xip1.xbuf90.master2) v(xip1.xbuf90.hold) v(xip1.xbuf180.mid) v(xip1.xbuf180.master) v(xip1.xbuf180.held) v(xip1.xbuf180.master2) v(xip1.xbuf180.hold) v(xip1.xbuf270.mid) v(xip1.xbuf270.master) v(xip1.xbuf270.held) v(xip1.xbuf270.master2) v(xip1.xbuf270.hold)
+wrdata powerdown_latches_2.txt v(xip2.xbuf0.mid) v(xip2.xbuf0.master) v(xip2.xbuf0.held) v(xip2.xbuf0.master2) v(xip2.xbuf0.hold) v(xip2.xbuf90.mid) v(xip2.xbuf90.master) v(xip2.xbuf90.held) v(xip2.xbuf90.master2) v(xip2.xbuf90.hold) v(xip2.xbuf180.mid) v(xip2.xbuf180.master) v(xip2.xbuf180.held) v(xip2.xbuf180.master2) v(xip2.xbuf180.hold) v(xip2.xbuf270.mid) v(xip2.xbuf270.master) v(xip2.xbuf270.held) v(xip2.xbuf270.master2) v(xip2.xbuf270.hold)
+wrdata powerdown_latches_3.txt v(xip3.xbuf0.mid) v(xip3.xbuf0.master) v(xip3.xbuf0.held) v(xip3.xbuf0.master2) v(xip3.xbuf0.hold) v(xip3.xbuf90.mid) v(xip3.xbuf90.master) v(xip3.xbuf90.held) v(xip3.xbuf90.master2) v(xip3.xbuf90.hold) v(xip3.xbuf180.mid) v(xip3.xbuf180.master) v(xip3.xbuf180.held) v(xip3.xbuf180.master2) v(xip3.xbuf180.hold) v(xip3.xbuf270.mid) v(xip3.xbuf270.master) v(xip3.xbuf270.held) v(xip3.xbuf270.master2) v(xip3.xbuf270.hold)
+wrdata powerdown_latches_4.txt v(xip4.xbuf0.mid) v(xip4.xbuf0.master) v(xip4.xbuf0.held) v(xip4.xbuf0.master2) v(xip4.xbuf0.hold) v(xip4.xbuf90.mid) v(xip4.xbuf90.master) v(xip4.xbuf90.held) v(xip4.xbuf90.master2) v(xip4.xbuf90.hold) v(xip4.xbuf180.mid) v(xip4.xbuf180.master) v(xip4.xbuf180.held) v(xip4.xbuf180.master2) v(xip4.xbuf180.hold) v(xip4.xbuf270.mid) v(xip4.xbuf270.master) v(xip4.xbuf270.held) v(xip4.xbuf270.master2) v(xip4.xbuf270.hold)
+wrdata powerdown_latches_5.txt v(xip5.xbuf0.mid) v(xip5.xbuf0.master) v(xip5.xbuf0.held) v(xip5.xbuf0.master2) v(xip5.xbuf0.hold) v(xip5.xbuf90.mid) v(xip5.xbuf90.master) v(xip5.xbuf90.held) v(xip5.xbuf90.master2) v(xip5.xbuf90.hold) v(xip5.xbuf180.mid) v(xip5.xbuf180.master) v(xip5.xbuf180.held) v(xip5.xbuf180.master2) v(xip5.xbuf180.hold) v(xip5.xbuf270.mid) v(xip5.xbuf270.master) v(xip5.xbuf270.held) v(xip5.xbuf270.master2) v(xip5.xbuf270.hold)
 .endc
 .end

@@ -2,8 +2,10 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from susquad import settle, start, stop, waveform
+from susquad import latches, settle, start, stop, waveform
 from susquad.errors import StopError
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -20,10 +22,45 @@ DIVIDE = 4
 
 COPIES = 4
 OUTPUTS = ("0", "90", "180", "270", "fdiv")
+PHASES = OUTPUTS[:4]
 
 
 def columns(copy):
     return [f"v(c{copy}_{output})" for output in OUTPUTS]
+
+
+def hold_timings(copy, after, setting):
+    """Latch margins of every buffer of a copy, for a stop (setting) or a release after a time."""
+    inner = ["mid"] + list(latches.STAGES)
+    names = [f"v(xip{copy}.xbuf{phase}.{node})" for phase in PHASES for node in inner]
+    time, waves = waveform.load(folder / f"powerdown_latches_{copy}.txt", names)
+    _, outputs = waveform.load(folder / f"powerdown_{copy}.txt", [f"v(c{copy}_{phase})" for phase in PHASES])
+    timings = []
+    for phase in PHASES:
+        nodes = {node: waves[f"v(xip{copy}.xbuf{phase}.{node})"] for node in inner}
+        nodes["out"] = outputs[f"v(c{copy}_{phase})"]
+        timings.append(latches.hold_timing(time, nodes, vdd, after, setting))
+    return timings
+
+
+def print_timing(prefix, timing):
+    print(f"{prefix}_resolve_ps = {timing['resolve']:.1f}")
+    for name in ("held", "master2", "hold"):
+        print(f"{prefix}_{name}_margin_ps = {timing[name]:.1f}")
+
+
+def print_worst(prefix, cases):
+    """Worst margins over the cases. A record that ends before a last latch's
+    window closes leaves that copy unread, which is said in a comment, since no
+    row takes these figures."""
+    timings = []
+    for copy, after, setting in cases:
+        try:
+            timings.extend(hold_timings(copy, after, setting))
+        except StopError as error:
+            print(f"# {prefix} margins of copy {copy} not read: {error}")
+    if timings:
+        print_timing(prefix, latches.worst(timings))
 
 
 # every copy restarts from the converged operating point with en low
@@ -96,6 +133,17 @@ rearm_shape = (
     start.in_phase_order(time, {name: outputs[name] for name in names[:4]}, t_rearm, vdd, periods[names[0]]),
 )
 rearm_ns = settle.settle_time_ns(time, [outputs[name] for name in names[:4]], t_rearm, vdd)
+
+# the hold flip-flops: the stop in copies 1 to 4, the release from sleep in copy 1
+# and the release before sleep in copy 5
+print_worst("stop", [(copy, T_FALL + (copy - 1) * T_STEP, True) for copy in range(1, COPIES + 1)])
+print_worst("restart", [(1, T_RISE, False)])
+latch_time, holds = waveform.load(folder / "powerdown_latches_5.txt", [f"v(xip5.xbuf{phase}.hold)" for phase in PHASES])
+set_before = all(numpy.interp(t_rearm, latch_time, values) > latches.SETTLED * vdd for values in holds.values())
+if set_before:
+    print_worst("rearm", [(5, t_rearm, False)])
+else:
+    print(f"# copy 5: en rose again {T_REARM * 1e9:.1f} ns after it fell, before every hold had set, so no release margins")
 
 print(f"restart_ns = {restart:.4f}")
 print(f"rearm_ns = {rearm_ns:.4f}")

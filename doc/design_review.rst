@@ -417,8 +417,49 @@ are kept in the same table.
      - a short pulse at the stop at some corner between the signed-off
        ones
      - Not mended. A trial with every device of the first latch doubled
-       cleared ff at 1.08 V and gave 33.5% at ss, 0 C, bcs. The hold's
-       arrival must be placed against each output's own edge, or the set
-       given a resolution time of its own.
-     - powerdown bench at the four crossings (runs outside CI); open in
-       signoff/pending
+       cleared ff at 1.08 V and gave 33.5% at ss, 0 C, bcs. Mended by the
+       second hold flip-flop of DR32.
+     - powerdown bench at the four crossings (runs outside CI), and since
+       DR32 the crossing rows of signoff/crossings.toml
+   * - DR32
+     - The stop is a clock-domain crossing whose timing moves with corner
+       and frequency. holdf is timed by fdiv, so it reaches each buffer at
+       a share of that buffer's period that moves with process, supply,
+       temperature, band and vctrl. Traced at ff, 1.08 V, 105 C, bcs, band
+       8, vctrl 0.9 V (2.74 GHz): clk180's first latch set at the end of
+       its window, its master crossing its threshold as mid rose, and the
+       second latch then took 241 ps to raise hold against a 182 ps half
+       period, cutting clk0's last pulse to 5.3% of the period.
+     - a clock glitch on stop at a legal operating point
+     - A second hold flip-flop in each buffer on the same edge samples the
+       first one's settled output a whole period later, so the head is only
+       switched from a settled master. The release goes through it too, and
+       starts from x, half a period ahead of runb. Stop 48.5%, restart
+       46.6% at that point. The sleep timer was lengthened from 41 to 57
+       kohm, because the added period let sleep in before the slowest stop
+       at ss, 1.08 V, 0 C, bcs (0.87 ns early).
+     - stop and restart rows at ff, 1.08 V, 105 C, bcs and ss, 1.08 V, 0 C,
+       bcs at vctrl 0.5 and 0.9 V (signoff/crossings.toml); stop rows at
+       band 15 and vctrl 0.5 V at slow; the sweep of the note on the stop
+       at a corner crossing (make stop-sweep, outside CI); planted fault
+       ``release_edge``
+   * - DR33
+     - A ripple of the hold in phase order cannot hand over within a
+       quarter period (one hand-over takes 220 to 440 ps).
+     - blocks the stop time and the stop rule at the slowest ring
+     - No ripple. The second flip-flop adds one period to the stop: 6.6 to
+       7.3 periods on band 8 at vctrl 0.9 V and 5.5 to 6.7 periods on band
+       15 at vctrl 0.5 V over the corners and crossings. Each latch still
+       has a half period to pass a settled input, which at 1.08 V is too
+       short on the fastest bands, so the stop and the start are held to
+       40% only up to each corner's checked frequency (datasheet, Modes).
+     - stop_periods rows; the sweep's latch margins in the note on the stop
+       at a corner crossing
+   * - DR34
+     - The matching budget cannot be bought with the first stage's area,
+       whose load on the ring node grows with it (range_high at slow has
+       12.5% margin).
+     - blocks range_high at slow, or leaves the mismatch margin unmet
+     - MISMATCH_FIX
+     - phase_error_mismatch row over 30 samples; 100 samples on another
+       seed outside CI (note on the mismatch draw)

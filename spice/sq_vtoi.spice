@@ -5,11 +5,12 @@ xienp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xienn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * sleep timer
-* sleep rises about 6 ns after en falls, after every output has been held at
-* its own falling edge (at most about four ring periods and two gate delays),
-* and falls with en's rise
-xtr enb rt vss rppd w=0.5u l=80u ; 41 kohm
-xtc rt vss cap_cmim w=12u l=12u ; 225 fF, about 9 ns with the rppd
+* sleep rises 9 to 13 ns after en falls, after every output has been held at
+* its own falling edge (up to eight ring periods, 7.8 ns at the slowest ring),
+* and falls with en's rise. The timer follows the passives' corner, so bcs
+* passives with the slow ring set its length
+xtr enb rt vss rppd w=0.5u l=112u ; 57 kohm, 41 kohm let sleep in before the slowest stop at ss, 0 C, bcs
+xtc rt vss cap_cmim w=12u l=12u ; 225 fF
 xtd rt en vss vss sg13_lv_nmos w=1u l=0.13u ; empties the timer at once when en rises, so a quick second fall still waits
 xsp1 awake enb vdd vdd sg13_lv_pmos w=2u l=0.13u ; awake = not (enb and rt), one gate from en on restart
 xsp2 awake rt vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; long, as rt rises slowly through the threshold

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -10,6 +8,7 @@ from susquad.bands import (
     BENCH_SETTLE,
     BENCH_WINDOWS,
     band_rows,
+    bench_deck,
     bench_file,
     capture_mhz,
     highest_ghz,
@@ -141,7 +140,6 @@ def test_single_band_fails():
         overlap_pct([(1.9, 2.0, 2.1)])
 
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "bands.sp"
 SCALE = {"n": 1e-9, "p": 1e-12, "u": 1e-6}
 
 
@@ -211,7 +209,7 @@ def number(word):
 def read_deck(deck):
     """Parameters, functions, pwl sources and transients of the deck, in seconds and with {vdd} as 1."""
     statements = []
-    for line in deck.read_text().splitlines():
+    for line in deck.splitlines():
         if line.startswith("+") and statements:
             statements[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
@@ -226,9 +224,6 @@ def read_deck(deck):
             bodies[statement.split()[1].split("(")[0]] = statement[statement.index("{") + 1 : statement.rindex("}")]
         elif "pwl(" in statement:
             sources[words[0]] = statement[statement.index("pwl(") + 4 : statement.rindex(")")].split()
-        elif words[0] == "alterparam":
-            name, value = words[1].split("=")
-            params[name] = number(value)
         elif words[0] == "tran":
             runs.append({"params": dict(params), "stop": number(words[2])})
         elif words[0] == "wrdata":
@@ -243,15 +238,20 @@ def evaluate(text, bodies, params):
     return eval(text.strip("{}"), {"__builtins__": {}}, names)
 
 
-def test_deck_steps_the_bands_in_the_windows():
-    bodies, sources, runs = read_deck(DECK)
-    assert "vctrl vctrl_src 0 {vlevel}" in DECK.read_text()
-    assert sorted(run["params"]["vlevel"] for run in runs) == [0.5, 0.7, 0.9]
+@pytest.mark.parametrize("vctrl, end", [(0.5, "117.3n"), (0.7, "88.9n"), (0.9, "80.3n")])
+def test_deck_steps_the_bands_in_the_windows(vctrl, end):
+    deck = bench_deck(vctrl, "header.spice", "cells.spice", "")
+    assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    assert "vctrl vctrl_src 0 {vlevel}" in deck
+    assert "set num_threads=1" in deck
+    assert f"tran 5p {end}" in deck
+    bodies, sources, runs = read_deck(deck)
+    assert len(runs) == 1
     for run in runs:
         params = run["params"]
-        vctrl = params["vlevel"]
+        assert params["vlevel"] == vctrl
         assert run["file"] == bench_file(vctrl)
-        assert run["stop"] >= BENCH_WINDOWS[15, vctrl][1] - 1e-15
+        assert BENCH_WINDOWS[15, vctrl][1] <= run["stop"] < BENCH_WINDOWS[15, vctrl][1] + 0.1e-9
         pwl = {}
         for bit in range(4):
             words = [evaluate(word, bodies, params) for word in sources[f"vb{bit}"]]
@@ -262,3 +262,9 @@ def test_deck_steps_the_bands_in_the_windows():
             for time in (start, stop):
                 bits = [np.interp(time, *pwl[bit]) for bit in range(4)]
                 assert bits == pytest.approx([(band >> bit) & 1 for bit in range(4)]), f"band {band} at {vctrl} V"
+
+
+@pytest.mark.parametrize("vctrl", [0.6, 0.95, -0.5])
+def test_deck_without_a_schedule_fails(vctrl):
+    with pytest.raises(BandTableError, match=f"no schedule for vctrl {vctrl}"):
+        bench_deck(vctrl, "header.spice", "cells.spice", "")

@@ -10,12 +10,13 @@ VCTRL_SPAN = VCTRL_LEVELS[2] - VCTRL_LEVELS[0]
 BENCH_BANDS = 16
 MIN_PERIODS = 3
 
-# schedule of benches/bands.sp, one transient a vctrl level with bands 0 to 15 inside it
+# schedule of the bands bench, one transient a vctrl level with bands 0 to 15 inside it
 # band k is measured from first + k*settle + unit*(k + growth*k*(k-1)/2) for
 # unit*(1 + growth*k), as the period grows by about 7% a band with the bank
 BENCH_FIRST = 6e-9
 BENCH_SETTLE = 1.5e-9
 BENCH_GROWTH = 0.072
+BENCH_RAMP = 100e-12
 
 # five periods of band 0 at the slow corner, which leaves four whole periods in every window
 BENCH_UNIT = {0.5: 3.6e-9, 0.7: 2.45e-9, 0.9: 2.1e-9}
@@ -37,6 +38,97 @@ BENCH_WINDOWS = bench_windows()
 
 def bench_file(vctrl):
     return f"bands_{round(vctrl * 1000)}.txt"
+
+
+# the .func lines repeat bench_windows in ngspice's arithmetic, and tests/test_bands.py
+# checks that the bits settle inside every window
+BENCH_DECK = """susquad bands at vctrl {vctrl} V, one transient with the bands stepped inside
+.include {header}
+.include {netlist}
+{assembly}
+
+* schedule, the same as bench_windows in python/susquad/bands.py
+* band k is switched in at switch(k) and measured from start(k) for unit*(1 + growth*k),
+* as the period grows with the bank capacitance
+.param vlevel={vctrl} unit={unit}
+.param first={first} settle={settle} growth={growth} ramp={ramp}
+.func start(k) {{first + k*settle + unit*(k + growth*k*(k-1)/2)}}
+.func switch(k) {{start(k) - settle}}
+
+* supplies and bias
+vdd vdd 0 {{vdd}}
+vdig vdig 0 {{vdd}}
+ib vdd ibias 20u
+
+* en high from the start, ring seeded by .ic
+* an en edge or a vctrl step drags vcas in sq_vtoi, which takes about 60 ns to recover
+* and meanwhile shifts the frequency by up to 2.5% at the slow corner. each level
+* therefore runs its own transient from the operating point
+ven en_src 0 {{vdd}}
+ren en_src en 50
+.ic v(xip.p0)=0.8 v(xip.p90)=0 v(xip.p180)=0 v(xip.p270)=0.8
+
+* vctrl at the level of the transient
+vctrl vctrl_src 0 {{vlevel}}
+rctrl vctrl_src vctrl 50
+
+* band bits through the kit buffers, bands 0 to 15
+{bits}
+xdrv0 b0 b0_src vdig 0 sg13g2_buf_1
+xdrv1 b1 b1_src vdig 0 sg13g2_buf_1
+xdrv2 b2 b2_src vdig 0 sg13g2_buf_1
+xdrv3 b3 b3_src vdig 0 sg13g2_buf_1
+
+xip clk0 clk90 clk180 clk270 fdiv vctrl ibias en b0 b1 b2 b3 vdd 0 susquad
+cl0 clk0 0 25f
+cl90 clk90 0 25f
+cl180 clk180 0 25f
+cl270 clk270 0 25f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(clk0)
+tran 5p {stop}
+wrdata {data} v(clk0)
+.endc
+.end
+"""
+
+
+def bench_deck(vctrl, header, netlist, assembly):
+    """The bands deck of one vctrl level, which writes bench_file(vctrl)."""
+    levels = [level for level in BENCH_UNIT if math.isclose(level, vctrl, abs_tol=1e-6)]
+    if len(levels) != 1:
+        raise BandTableError(f"the bands bench has no schedule for vctrl {vctrl!r} V, only for {sorted(BENCH_UNIT)}")
+    level = levels[0]
+
+    # each bit from 0 to vdd, toggled at the switching time of a band
+    sources = []
+    for bit in range(4):
+        points = ["0 0"]
+        for band in range(1, BENCH_BANDS):
+            before, after = ("{vdd}" if (code >> bit) & 1 else "0" for code in (band - 1, band))
+            if before != after:
+                points.append(f"{{switch({band})}} {before} {{switch({band})+ramp}} {after}")
+        sources.append(f"vb{bit} b{bit}_src 0 pwl(" + "\n+ ".join(points) + ")")
+
+    # the last window's end, rounded up to 0.1 ns
+    stop_ns = math.ceil(round(BENCH_WINDOWS[BENCH_BANDS - 1, level][1] * 1e10, 6)) / 10
+    return BENCH_DECK.format(
+        vctrl=f"{level:g}", header=header, netlist=netlist, assembly=assembly,
+        unit=_scaled(BENCH_UNIT[level], "n"), first=_scaled(BENCH_FIRST, "n"),
+        settle=_scaled(BENCH_SETTLE, "n"), growth=f"{BENCH_GROWTH:g}", ramp=_scaled(BENCH_RAMP, "p"),
+        bits="\n".join(sources), stop=f"{stop_ns:.1f}n", data=bench_file(level),
+    )
+
+
+def _scaled(seconds, prefix):
+    # written with a prefix, because ngspice reads 2.45n as 2.45*1e-9, a bit away from 2.45e-9
+    scale = {"n": 1e-9, "p": 1e-12}[prefix]
+    return f"{seconds / scale:g}{prefix}"
 
 
 def read_band_table(folder, vdd, windows=BENCH_WINDOWS):
