@@ -433,9 +433,8 @@ are kept in the same table.
      - a clock glitch on stop at a legal operating point
      - A second hold flip-flop in each buffer on the same edge samples the
        first one's settled output a whole period later, so the head is only
-       switched from a settled master. The release goes through it too, and
-       starts from x, half a period ahead of runb. Stop 48.5%, restart
-       46.6% at that point. The sleep timer was lengthened from 41 to 57
+       switched from a settled master. The release goes through it too, a
+       period later than before. Stop 48.5%, restart 46.6% at that point. The sleep timer was lengthened from 41 to 57
        kohm, because the added period let sleep in before the slowest stop
        at ss, 1.08 V, 0 C, bcs (0.87 ns early).
      - stop and restart rows at ff, 1.08 V, 105 C, bcs and ss, 1.08 V, 0 C,
@@ -460,6 +459,14 @@ are kept in the same table.
        whose load on the ring node grows with it (range_high at slow has
        12.5% margin).
      - blocks range_high at slow, or leaves the mismatch margin unmet
-     - MISMATCH_FIX
+     - The buffers carry three quarters of the lag variance: xmn1's
+       threshold about half of the buffers' part, and the gate lengths of
+       xmp2 and xmp1 about 41%, because the kit draws one length for all the
+       fingers of an instance. xmn1, xmp1, xmn2, xmp2 and the head are
+       written as pairs of fingers, each pair its own instance, as the
+       drawn block will list each finger, at the same sizes and ring load.
+       A wider output stage or a rebalanced first stage would cost supply
+       current that the second hold flip-flop has taken (3.97 mA at
+       typical against 4 mA).
      - phase_error_mismatch row over 30 samples; 100 samples on another
        seed outside CI (note on the mismatch draw)

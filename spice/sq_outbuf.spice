@@ -28,10 +28,6 @@ xrn1 runb mid rx vss sg13_lv_nmos w=0.5u l=0.13u ; clocked, on top
 xrn2 rx x vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrip run runb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; minimum
 xrin run runb vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
-* xb releases the first hold latch from x, half a period ahead of runb, so
-* that the second flip-flop's period costs the start only half a period
-xxbp xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; minimum
-xxbn xb x vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
 
 * self-biased inverter
 * Both inverters and the head are written as pairs of fingers, each pair its
@@ -71,7 +67,7 @@ xms2 ms stop vss vss sg13_lv_nmos w=1u l=0.13u
 xmp ms stop vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge
 xmf hm kick vss vss sg13_lv_nmos w=0.5u l=0.13u ; set by kick
 xmr1 mr1 stop vdd vdd sg13_lv_pmos w=2u l=0.13u ; up within a low half
-xmr2 mr2 xb mr1 vdd sg13_lv_pmos w=2u l=0.13u
+xmr2 mr2 runb mr1 vdd sg13_lv_pmos w=2u l=0.13u
 xmr3 hm mid mr2 vdd sg13_lv_pmos w=2u l=0.13u ; clocked
 xmkp hm master mkp vdd sg13_lv_pmos w=0.5u l=0.13u ; resolves within a half period
 xmkq mkp kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; cut while kick sets
