@@ -438,7 +438,8 @@ are kept in the same table.
        kohm, because the added period let sleep in before the slowest stop
        at ss, 1.08 V, 0 C, bcs (0.87 ns early).
      - stop and restart rows at ff, 1.08 V, 105 C, bcs and ss, 1.08 V, 0 C,
-       bcs at vctrl 0.5 and 0.9 V (signoff/crossings.toml); stop rows at
+       bcs at vctrl 0.5 and 0.9 V (signoff/crossings.toml; the restart
+       row at ss, 0 C, bcs is open in signoff/pending); stop rows at
        band 15 and vctrl 0.5 V at slow; the sweep of the note on the stop
        at a corner crossing (make stop-sweep, outside CI); planted fault
        ``release_edge``
@@ -446,9 +447,10 @@ are kept in the same table.
      - A ripple of the hold in phase order cannot hand over within a
        quarter period (one hand-over takes 220 to 440 ps).
      - blocks the stop time and the stop rule at the slowest ring
-     - No ripple. The second flip-flop adds one period to the stop: 6.6 to
-       7.3 periods on band 8 at vctrl 0.9 V and 5.5 to 6.7 periods on band
-       15 at vctrl 0.5 V over the corners and crossings. Each latch still
+     - No ripple. The second flip-flop adds one period to the stop: 5.7 to
+       7.0 periods on band 8 at vctrl 0.9 V at the three corners and 5.5
+       to 6.7 periods on band 15 at vctrl 0.5 V over the corners and
+       crossings. Each latch still
        has a half period to pass a settled input, which at 1.08 V is too
        short on the fastest bands, so the stop and the start are held to
        40% only up to each corner's checked frequency (datasheet, Modes).
@@ -467,6 +469,8 @@ are kept in the same table.
        drawn block will list each finger, at the same sizes and ring load.
        A wider output stage or a rebalanced first stage would cost supply
        current that the second hold flip-flop has taken (3.97 mA at
-       typical against 4 mA).
+       typical against 4 mA). The worst of the 30 samples is 5.06
+       degrees in this revision, so the 4.5 degree budget is not met and
+       stands in signoff/pending.
      - phase_error_mismatch row over 30 samples; 100 samples on another
        seed outside CI (note on the mismatch draw)

@@ -97,7 +97,7 @@ xhp held hb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * window's edge. This one samples its settled output a whole period later, so
 * the head is only ever switched from a settled master, early in a low half.
 * stop is no longer needed here, since held already carries it
-xns1 hm2 out ns vss sg13_lv_nmos w=2u l=0.13u ; sets within a high half at the fastest ring
+xns1 hm2 out ns vss sg13_lv_nmos w=2u l=0.13u ; 2x the first latch, sets within a high half on the chosen band
 xns2 ns held vss vss sg13_lv_nmos w=2u l=0.13u
 xnp ns held vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge
 xnf hm2 kick vss vss sg13_lv_nmos w=0.5u l=0.13u ; set by kick
@@ -110,7 +110,7 @@ xnks nk held vss vss sg13_lv_nmos w=0.5u l=0.13u ; cut while the release passes
 xnin master2 hm2 vss vss sg13_lv_nmos w=1u l=0.13u ; drives the last latch's stacks
 xnip master2 hm2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-xts1 hb2 mid ts vss sg13_lv_nmos w=3u l=0.13u ; hold within a low half at the fastest ring
+xts1 hb2 mid ts vss sg13_lv_nmos w=3u l=0.13u ; 2x the first latch, hold within a low half on the chosen band
 xts2 ts master2 vss vss sg13_lv_nmos w=3u l=0.13u
 xtq ts master2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge
 xtf hb2 kick vss vss sg13_lv_nmos w=0.5u l=0.13u ; set by kick

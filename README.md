@@ -24,7 +24,7 @@ Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv de
 
 ## Results
 
-sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, made by .ci/run in a clean clone, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. Its last line is SIGNOFF PASS. signoff/pending lists the two stretch rows that stay unmet after three recorded attempts, the supply pushing and the V-to-I's share of the phase noise, which gate nothing and are printed as missed, and two cases outside CI: the stop makes a short pulse at the ff, 1.08 V, 105 C crossing of the corners (see Crossings in the datasheet), and at the lowest running frequency the stop takes 6.2 ns against the 5 ns that its row sets at band 8. In that run the rows took 1093 s and the planted faults 187 s, and .ci/run took 1326 s in all on 8 cores, within the specification's 30-minute aim for CI (1493 s in an earlier clean-clone run of the same netlists, with the same figures). Every transient runs at a 5 ps maximum step, and the note on sign-off time (doc/notes/sign-off-time.md) gives the figures at 2 and 5 ps and the time of each bench. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
+sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, made by .ci/run in a clean clone, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. Its last line is SIGNOFF PASS. signoff/crossings.toml holds the stop and the restart at two crossings of the corners, where one row is open (below). signoff/pending lists the two stretch rows that stay unmet after three recorded attempts, the supply pushing and the V-to-I's share of the phase noise, which gate nothing and are printed as missed, the restart row at ss, 1.08 V, 0 C with bcs passives, and four cases outside CI from the sweep of the stop and start over the ring's range (`make stop-sweep`): the release of the buffers' second hold flip-flop above about 2.3 GHz at the ss corners, band 0 at vctrl 0.9 V, fdiv's first pulse after sleep at slow, and the first pulses after sleep on band 15 at 0.5 V (see Modes in the datasheet). .ci/run took more than an hour on 8 cores, over the specification's 30-minute aim for CI, which is listed in signoff/pending with its breakdown. Every transient runs at a 5 ps maximum step, and the note on sign-off time (doc/notes/sign-off-time.md) gives the time of each bench. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ make system    # the whole circuit with the band search at the typical corner
 make test      # the measurement package's tests
 ```
 
-Both install their Python packages first, and `make system` also builds the band search's simulation model and the core's layout, whose extracted netlist it simulates. It runs for about 10 minutes on one core (563 s in a fresh clone, the machine otherwise idle). `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs both sign-off configurations, and `make crossings` runs the sign-off benches at the four corner crossings. `make stop-slowest` runs the powerdown bench at the lowest running frequency (band 15, vctrl 0.5 V, slow corner), where the 5 ns stop row, which is set at band 8 and vctrl 0.9 V, prints as missed. `make plots` redraws the datasheet's plots from the last `make signoff`. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
+Both install their Python packages first, and `make system` also builds the band search's simulation model and the core's layout, whose extracted netlist it simulates. It runs for about 10 minutes on one core (563 s in a fresh clone, the machine otherwise idle). `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs the three sign-off configurations, and `make crossings` runs every bench with corners at the four corner crossings. `make stop-sweep` runs the powerdown bench at the seven corners and crossings on band 0 at vctrl 0.9 V, on each corner's chosen band at 0.9 V and on band 15 at 0.5 V, and prints the hold latches' timing margins with its figures. `make plots` redraws the datasheet's plots from the last `make signoff`. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
 
 ## Layout of the project
 
@@ -94,9 +94,9 @@ Both install their Python packages first, and `make system` also builds the band
 | rtl/ | band_search, its wrapper for d_cosim, and the real-number model of the ring and prescaler |
 | flow/ | the OpenROAD flow script, configuration and constraints for band_search |
 | layout/ | the core's layout script and the kit-cell generator it calls |
-| benches/ | the sign-off decks and their measurement scripts (the power-down decks poweroff.sp and powerdown.sp among them), the trim search (tuned.py), the model, logic and phase-noise benches, block decks (blocks/) and the logic demonstration (cosim/) |
-| python/susquad/ | frequency, phase, duty, settling, stop, capture and band-table measurements, the model fit, the noise sums, the flow report reader and the layout rule script |
+| benches/ | the sign-off decks and their measurement scripts (the power-down decks poweroff.sp and powerdown.sp among them), the bands runner (bands.py), the trim search (tuned.py), the configuration of make stop-sweep, the model, logic and phase-noise benches, block decks (blocks/) and the logic demonstration (cosim/) |
+| python/susquad/ | frequency, phase, duty, settling, stop, hold-latch timing, capture and band-table measurements, the model fit, the noise sums, the flow report reader and the layout rule script |
 | sizing/ | device and inverter tables from ngspice sweeps, and the script that makes them |
-| signoff/ | the sign-off configurations (susquad.toml, core.toml), the locked limits and the open items |
+| signoff/ | the sign-off configurations (susquad.toml, core.toml, crossings.toml), the locked limits and the open items |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | pytest tests, their inputs (cases/) and the planted faults (faults/) |

@@ -69,23 +69,26 @@ The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search 
 
 ### Power-down
 
-When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers, each of which has the same flip-flop on its own output and cuts its output inverter's pull-up from the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop therefore takes about five ring periods after en falls, up to four for fdiv and one for the buffers. On band 8 at vctrl 0.9 V the last output is within 0.1 V of vss at most 5.9 periods after en falls at every corner (1.99, 3.35 and 1.89 ns at typical, slow and fast), and sleep follows at least 4.99 ns later at typical and 3.58 ns later at fast (at slow the record ends before sleep rises in three of the four copies), in the powerdown bench of the sign-off run on the extracted core. The 5 ns stop time in the table below holds there only. At the lowest running frequency, band 15 at vctrl 0.5 V at slow and 0 C, every pulse is still at least 48.6% of its period, the last output is within 0.1 V of vss 6.20 ns (4.8 periods) after en falls, and sleep follows 3.13 ns later. Restart from power-down takes 4.90 ns there, 0.10 ns inside the 5 ns that the restart row sets at band 8 and vctrl 0.9 V, with its narrowest pulse 42.7% of the period (`make stop-slowest`, the powerdown bench with en falling from 12 to 18 ns, extracted core).
+When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers. holdf is timed by fdiv, so it reaches each buffer at a share of that buffer's period that moves with the corner, the band and vctrl. Each buffer therefore takes it in two flip-flops on its own output's falling edge. The first may set at the very end of its window, and the second samples it a whole period later and cuts the output inverter's pull-up at the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop takes up to four ring periods for fdiv and two for the buffers, with the fixed delays of the prescaler and of holdf on top, so it is stated in ring periods: 5.7 to 7.0 periods after en falls on band 8 at vctrl 0.9 V at typical, slow and fast (2.82, 3.90 and 1.86 ns), 5.74 periods at the lowest running frequency (band 15 at vctrl 0.5 V at slow, 7.48 ns), and 5.5 to 9.7 periods over the sweep from the slowest to the fastest ring (powerdown bench, sign-off run, and `make stop-sweep`, extracted core). Sleep follows the last output by 4.86 ns at the lowest running frequency at slow (sign-off run) and by 1.38 ns at ss, 1.08 V, 0 C with bcs passives, where the sleep timer is shortest (`make stop-sweep`). The 5 ns stop time in the table below is set at band 8 and vctrl 0.9 V.
+
+Both latches of the second flip-flop must pass their input within half a period, and this sets the range of clean stops and starts. The sweep of the note on the stop at a corner crossing covers the seven corners and crossings on band 0 at vctrl 0.9 V, on each corner's chosen band at 0.9 V and on band 15 at 0.5 V. The stop is clean up to the chosen band's top at every corner and crossing (2.33 to 2.59 GHz), and up to band 0 at typical, fast and the ff crossings (3.4 to 4.0 GHz). The start is clean up to the chosen band's top at typical, fast and the ff crossings. At the ss corners at 1.08 V the second flip-flop's latches take most of a half period: the release misses above about 2.3 GHz (a rearm pulse of 32.7% and a restart with runts on the chosen band at 0.9 V in the sweep, and a rearm pulse of 22.4% on band 8 at 0.9 V at ss, 0 C, bcs in the sign-off run, where en rose again as the first latch's reset met the end of its window). Band 0 at 0.9 V fails at most corners, and fdiv's first pulse after sleep is 35% of its period on the chosen band at 0.9 V at slow. These cases stand in signoff/pending with their figures. One fixed upper frequency for the guarantee was not adopted, because the latches' speed follows the corner: the release misses at 2.34 GHz at the ss crossings, below the search's fastest trial at fast (band 8 at 0.7 V, 2.44 GHz), while at fast the stop and start are clean up to 4.0 GHz. The landed design with one flip-flop gave a 5.3% stop at ff, 1.08 V, 105 C, bcs on band 8 at 0.9 V, and a 14.2% stop and a restart with runts on the chosen band at 0.9 V at the ss corners.
 
 band_search takes en's fall through its two-flop synchroniser, so the band stays on the bank until 10 to 20 ns after en falls and only then returns to 1000, with the outputs held and the IP asleep. With band_search itself driving band 1111 at vctrl 0.7 V, every pulse after en falls is at least 48.3% of the running period and the band changes at least 11.4 ns after the last output is held (stop_band bench, three corners, sign-off run). Before, en low reset band_search at once and the bank stepped to band 1000 during the stop (design review, DR28). The synchroniser needs clk_ref running while en falls; rst_n still resets at once.
 
-About 6 ns after en falls, a timer of rppd and cap_cmim in sq_vtoi raises sleep. sleep cuts the V-to-I's input branches and its cascode bias, pulls the mirror gate to vdd and vring and vcas to vss, and opens each buffer's self-bias path and clamps its bias to vss. kick rises with sleep, and kick forces the dynamic nodes of the prescaler and its dummy loads and sets every hold latch. The held state is therefore the only operating point with en low, also for an IP that has never run. ibias stays driven, and its 20 uA flows to vss through the bias diode, not from vdd. The kit's models give an off sg13_lv NMOS at fast about 17 nA an um and a PMOS about 0.1 nA an um, so the fast figure comes mainly from the NMOS devices that see the supply. The split by device was not measured.
+About 9 to 13 ns after en falls (8.97 ns at ss, 1.08 V, 0 C with bcs passives, where the timer is shortest), a timer of rppd and cap_cmim in sq_vtoi raises sleep. sleep cuts the V-to-I's input branches and its cascode bias, pulls the mirror gate to vdd and vring and vcas to vss, and opens each buffer's self-bias path and clamps its bias to vss. kick rises with sleep, and kick forces the dynamic nodes of the prescaler and its dummy loads and sets every hold latch. The held state is therefore the only operating point with en low, also for an IP that has never run. ibias stays driven, and its 20 uA flows to vss through the bias diode, not from vdd. The kit's models give an off sg13_lv NMOS at fast about 17 nA an um and a PMOS about 0.1 nA an um, so the fast figure comes mainly from the NMOS devices that see the supply. The split by device was not measured.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.030 uA | 0.003 uA | 2.37 uA | poweroff bench |
+| Current from vdd, en low, vctrl 0.9 V, ibias driven | at most 1 uA at typical, 10 uA at every corner | 0.033 uA | 0.003 uA | 2.60 uA | poweroff bench |
 | Highest level of any output, en low | at most 0.1 V | 0.000 V | 0.000 V | 0.000 V | poweroff bench |
-| Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.3% | 47.8% | 48.4% | powerdown bench |
-| Every output within 0.1 V of vss after en falls | at most 5 ns | 1.99 ns | 3.35 ns | 1.89 ns | powerdown bench |
-| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 2.21 ns | 3.39 ns | 1.64 ns | powerdown bench |
-| Narrowest pulse after en rises, from the held state and after a stop that en ends before sleep, share of the running period | at least 40% | 43.7% | 42.1% | 43.3% | powerdown bench |
+| Narrowest output pulse after en falls, share of its own running period | at least 40% | 48.1% | 47.9% | 48.3% | powerdown bench |
+| Every output within 0.1 V of vss after en falls | at most 5 ns | 2.82 ns | 3.90 ns | 1.86 ns | powerdown bench |
+| The same, in periods of clk0 | at most 8 | 7.03 | 6.84 | 5.66 | powerdown bench |
+| All four phases at 90% of swing after en rises from the held state | at most 5 ns | 2.62 ns | 4.28 ns | 1.97 ns | powerdown bench |
+| Narrowest pulse after en rises, from the held state and after a stop that en ends before sleep, share of the running period | at least 40% | 45.5% | 42.5% | 45.2% | powerdown bench |
 | Runts after en rises, from the held state and after a stop that en ends before sleep | none | 0 | 0 | 0 | powerdown bench |
-| Narrowest pulse after en falls, band_search driving band 1111 | at least 40% | 48.7% | 48.3% | 49.0% | stop_band bench |
-| Time from the last output held to the band's change | at least 0 ns | 12.7 ns | 11.5 ns | 11.4 ns | stop_band bench |
+| Narrowest pulse after en falls, band_search driving band 1111 | at least 40% | 48.6% | 48.2% | 48.9% | stop_band bench |
+| Time from the last output held to the band's change | at least 0 ns | 11.5 ns | 9.8 ns | 12.4 ns | stop_band bench |
 
 Figures of the sign-off run (band 1000, vctrl 0.9 V, extracted core, the other blocks as schematics). The poweroff bench reads the current from a transient that starts at the operating point with en low, after the log shows that it converged. The powerdown bench starts five copies of the IP from the same operating point, raises en at 1 ns and lowers it in four copies 0.61 ns apart from 8 ns on, which puts the stop at four phases of clk0 and of fdiv. The fifth falls with the first and rises again 4 ns later, after the stop and before sleep. Its pulse and stop figures are the worst over the copies, restart is read on the first, and the restart's pulses on the first and the fifth. The stop_band bench runs one copy with band_search in Icarus (d_cosim), forced to band 1111 from the start, and lowers en 6 ns after the band is applied. The limits are the project's own rows.
 
@@ -95,14 +98,14 @@ Restart and stop at typical (powerdown bench, copy 2, and stop_band bench, sign-
 
 ### Start
 
-From en's rise on, from cold, from the latched state, from power-down and with vdd ramping under en, no output makes a runt (a swing that crosses 0.3 or 0.7 of vdd and turns back before reaching the other level) or a pulse shorter than 40% of the settled period, and the first rises come in phase order. Each output is held while kick is high and released by its own flip-flop, clocked by its first stage, at the start of a low half about a cycle and a half after kick falls. The first cycles still run fast, because the restart boost leaves the mirror gate a little below its operating point and the mirror's input diode restores it over about 2 ns, so the narrowest pulse is one of the first after the release.
+From en's rise on, from cold, from the latched state, from power-down and with vdd ramping under en, no output makes a runt (a swing that crosses 0.3 or 0.7 of vdd and turns back before reaching the other level) or a pulse shorter than 40% of the settled period, and the first rises come in phase order. Each output is held while kick is high and released through its own two hold flip-flops, clocked by its first stage, at the start of a low half about two and a half cycles after kick falls. The first cycles still run fast, because the restart boost leaves the mirror gate a little below its operating point and the mirror's input diode restores it over about 2 ns, so the narrowest pulse is one of the first after the release.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 42.6% | 44.7% | 41.8% | startup bench |
+| Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 44.6% | 45.1% | 43.2% | startup bench |
 | Runts after en rises, from cold and from the latch | none | 0 | 0 | 0 | startup bench |
 | First rises in phase order | yes | yes | yes | yes | startup bench |
-| Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 45.7% | 48.2% | 44.7% | startup bench |
+| Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 45.6% | 46.9% | 44.7% | startup bench |
 | Runts with en tied high while vdd ramps, against the supply of the moment | none | 0 | 0 | 0 | startup bench |
 | First rises in phase order while vdd ramps | yes | yes | yes | yes | startup bench |
 | vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold | at least 0 V | 0.356 V | 0.354 V | 0.381 V | kick bench |
@@ -286,9 +289,9 @@ The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier 
 
 ## Matching
 
-The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 5.91 degrees (sample 26), against 6 degrees (tuned bench, sign-off run, extracted). The mean is 2.14 degrees and the standard deviation 1.08 degrees, and the next worst sample gives 3.73 degrees. Each sample runs at the typical trim (band 7, vctrl 0.6968 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.984 to 2.051 GHz (mean 2.011 GHz). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design. The buffers' first stage dominates the phase error, because its threshold offset becomes a time offset through the slope of the AC-coupled input, and its devices were doubled for that reason (see the note on buffer mismatch). The extracted netlist lists every finger as its own device, each with its own draw.
+The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 5.06 degrees (sample 2), against 6 degrees (tuned bench, sign-off run, extracted). The mean is 2.17 degrees and the standard deviation 1.00 degrees, and the next worst sample gives 3.85 degrees. Each sample runs at the typical trim (band 7, vctrl 0.6968 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.983 to 2.050 GHz (mean 2.010 GHz). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design.
 
-A device added to sq_outbuf changes the draws of every sample, as the runs below show. The revision before, one device fewer a buffer, gave 3.87 degrees at worst (mean 2.09, sample 26 at 1.65 degrees, its clean-clone sign-off run). Sample 26 of this run, repeated with the earlier buffer and one idle NMOS added in place of the new device, gives 5.79 degrees, and with the earlier buffer alone 1.65 degrees (runs outside CI). The jump therefore comes from the redrawn samples, and the design's own change moves that sample by about 0.1 degree. The row holds with 0.09 degrees to spare, which a different draw of 30 can take away.
+The buffers carry three quarters of the phase variance: the threshold of the first stage's nmos about half of their part, because its offset becomes a time offset on the slow input slope, and the gate lengths of xmp2 and xmp1 about 41%, because the kit draws one length for all the fingers of an instance (see the note on the mismatch draw). The buffers' inverters and head are therefore written as pairs of fingers, each pair its own instance, as the drawn block will list each finger. Every device added to sq_outbuf redraws every sample: the revision before this one gave 5.91 degrees at worst, and a run of this one with two devices fewer in the start sequence 3.97 degrees. The design's own budget of 4.5 degrees on the worst sample is not met in this revision and stands in signoff/pending.
 
 ![mismatch samples](img/mismatch.png)
 
@@ -306,6 +309,8 @@ sq_core measures 58.80 by 59.79 um. Four identical slices, placed by translation
 The figures are sums of Magic's extracted capacitances for each node (`signoff extract signoff/core.toml sq_core`), and the note on the drawn core splits them by cause. The core alone passes the kit's DRC and LVS in signoff/core.toml, and its adjacent-phase error at the ring nodes is 0.0139, 0.0207 and 0.0127 degrees at typical, slow and fast against 3 degrees (core_phase row, signoff run of signoff/core.toml, extracted).
 
 ## Crossings
+
+The stop and the start are rows at two crossings of the corners in the sign-off run, in a configuration of their own (signoff/crossings.toml): ff, 1.08 V, 105 C with bcs passives at vctrl 0.5 and 0.9 V, and ss, 1.08 V, 0 C with bcs passives at vctrl 0.9 V, both on band 8, where the stop missed before the second hold flip-flop. Their figures are in the table of the Modes section. They stand apart from signoff/susquad.toml, whose locked rows would otherwise all run at the crossings too. The powerdown bench was also swept over the seven corners and crossings with `make stop-sweep` (see Modes and the note on the stop at a corner crossing). `make crossings` was not rerun whole on this revision, so the tables below describe earlier ones.
 
 The corners were also crossed once, outside CI, with `make crossings` (benches/crossings.toml, the startup, system, bands, tuned and buffer_loop benches without mismatch samples, extracted core), after the change to the V-to-I's mirror and before the power-down circuits were added. That run was not repeated on the present revision, so the table below describes the earlier one. Every row with all corners in its scope is met at every crossing. The supply current row is set at typical alone, so its miss at fast with wcs passives (4.47 mA against 4.0 mA), which fails `make crossings`, is outside the row and is given for reference.
 

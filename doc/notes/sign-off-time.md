@@ -147,3 +147,29 @@ The pushing bench runs three copies of the IP for 21 ns at each corner, its band
 | all | 146.0 | |
 
 The run folders' times are read from the first and last file written in each, leaving out the link to the band search's simulation model, whose time is that of its build.
+
+## With the retimed stop
+
+The second hold flip-flop added 26 devices to each buffer and the finger pairs 11 more, 148 in a copy of the IP, about 23% of its devices. In one session on this machine the startup bench at typical took 140 CPU-seconds before and 164 after the flip-flop alone, and the bands bench at fast 1040 s before and 398 s after its three levels were split into ngspice runs side by side (benches/bands.py, same figures to the last digit; the machine's load was 5 to 6 in both). The new rows add runs of the powerdown bench: one at slow on band 15 at vctrl 0.5 V with a 33 ns record, three at the crossings in signoff/crossings.toml, and the planted fault release_edge reruns the startup bench at three corners. .ci/run now starts the three configurations side by side.
+
+Wall time of each bench's run folders in the clean-clone run of .ci/run of this revision, added over the corners, against the clean-clone run of the revision before (the table above, another session's machine, which ran nothing else). This run did not have the machine to itself: a powerdown trial at one crossing ran beside it for its first half, and a 100-sample mismatch run on eight workers for its last 40 minutes, so its times are an upper bound and not a like-for-like comparison.
+
+| Bench | Before (minutes) | This revision (minutes) | Longest run (s) |
+|---|---|---|---|
+| system | 35.4 | 71.6 | 2257 (typical) |
+| tuned | 20.5 | 60.9 | 473 (typical) |
+| powerdown, signoff/susquad.toml | 13.0 | 43.0 | 1009 (fast) |
+| bands | 34.8 | 41.2 | 898 (fast) |
+| powerdown, signoff/crossings.toml | | 34.2 | 702 (ff, 1.08 V, 105 C, bcs, vctrl 0.9 V) |
+| pnoise | 11.9 | 33.4 | 708 (fast) |
+| pushing | 10.1 | 29.5 | 640 (typical) |
+| model | 6.5 | 25.6 | 577 (typical) |
+| stop_band | 4.0 | 17.4 | 376 (fast) |
+| startup | 4.7 | 13.9 | 300 (fast) |
+| kick | 2.8 | 8.8 | 183 (slow) |
+| flow, poweroff, logic, buffer_loop, search_order | 2.4 | 5.2 | 182 (flow) |
+| all | 146.0 | 384.7 | |
+
+The bands bench's folders now hold three ngspice runs each, so their wall time is that of the longest level, and the model bench's three runs likewise. signoff starts as many runs as the machine has cores and does not see the runs inside a command bench, so with bands and model running, the machine held 12 to 16 ngspice processes on 8 cores for much of the run, and every bench's wall time grew with the load.
+
+The clean-clone run of .ci/run took more than an hour under that load, against the specification's 30-minute aim, and one run, the system bench at fast, passed its 40-minute limit and was stopped, which failed its row. The system bench's limit is now 60 minutes. With the flip-flop's devices in every run and the new powerdown runs, the rows cost more than the 30-minute aim on 8 cores even on an idle machine, which stands in signoff/pending.
