@@ -71,9 +71,9 @@ sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted net
 | Frequency change on the chosen band at vctrl 0.7 V from 50 mV below to 50 mV above the supply, for 1 V and in percent of the frequency at the supply | at most 10 %/V (stretch) | 18.41 | 80.08 | 8.828 | pushing bench, extracted |
 | The ring devices' part of the phase noise at 4 MHz less the V-to-I's part | at least 0 dB (stretch) | -11.74 | -10.52 | -9.78 | pnoise bench, estimate on extracted |
 
-The search chose band 7 at typical, 1 at slow and 15 at fast. The last twenty-two rows are the project's own: the power-down state, the stop and the restart, the start from cold, from the latch and with vdd ramping under en, kick's margin on a running ring, the stop with band_search driving the band (see Modes in the datasheet), the mean frequency of the mismatch samples, which run at the typical trim's band and vctrl (see Matching in the datasheet), and two stretch rows, the supply pushing and the V-to-I's part of the phase noise against the ring devices' part (see Supply pushing in the datasheet). The worst mismatch sample sits 0.09 degrees inside its limit. The phase-noise figure is an estimate from .noise densities through the impulse sensitivity function.
+The search chose band 8 at typical and 1 at slow in the system bench; its run at fast passed the bench's 40-minute limit on a loaded machine and gave no figure (see the note on sign-off time). The last twenty-six rows are the project's own: the power-down state, the stop and the restart, the stop in ring periods and at the lowest running frequency, the start from cold, from the latch and with vdd ramping under en, kick's margin on a running ring, the stop with band_search driving the band (see Modes in the datasheet), the mean frequency of the mismatch samples, which run at the typical trim's band and vctrl (see Matching in the datasheet), and two stretch rows, the supply pushing and the V-to-I's part of the phase noise against the ring devices' part (see Supply pushing in the datasheet). The worst mismatch sample is 5.06 degrees, inside the row's 6 degrees and over the design's own budget of 4.5 degrees. The phase-noise figure is an estimate from .noise densities through the impulse sensitivity function.
 
-The core alone has its own configuration, signoff/core.toml, which passes the kit's DRC, LVS against spice/sq_core.spice, and its phase row: 0.0139, 0.0207 and 0.0127 degrees of adjacent-phase error at the ring nodes at typical, slow and fast, against 3 degrees. The project's own script also measures LU.b and the wide-line spacing rules on the core's GDS (`make rules`). The five planted faults of tests/faults are caught: feedback wired to the adjacent node (startup row), a band group of half its units (model agreement row), a cut via in the core (LVS of the core configuration), a flipped count comparison (logic bench) and a buffer's self-bias switch driven by sleep instead of its complement (power-down current row).
+The core alone has its own configuration, signoff/core.toml, which passes the kit's DRC, LVS against spice/sq_core.spice, and its phase row: 0.0221, 0.0095 and 0.0279 degrees of adjacent-phase error at the ring nodes at typical, slow and fast, against 3 degrees. The project's own script also measures LU.b and the wide-line spacing rules on the core's GDS (`make rules`). The six planted faults of tests/faults are: feedback wired to the adjacent node (startup row), a band group of half its units (model agreement row), a cut via in the core (LVS of the core configuration), a flipped count comparison (logic bench), a buffer's self-bias switch driven by sleep instead of its complement (power-down current row) and the release stack of a buffer's last hold latch clocked by mid instead of midb (start pulse row).
 
 ## Running
 

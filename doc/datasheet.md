@@ -291,7 +291,7 @@ The mirror's ratio of 6.6 costs about 0.16 mA of input current over the earlier 
 
 The worst adjacent-phase error over the 30 fixed-seed mismatch samples at typical is 5.06 degrees (sample 2), against 6 degrees (tuned bench, sign-off run, extracted). The mean is 2.17 degrees and the standard deviation 1.00 degrees, and the next worst sample gives 3.85 degrees. Each sample runs at the typical trim (band 7, vctrl 0.6968 V) in place of a trim of its own, and its phase is measured in degrees of its own period. The samples then run from 1.983 to 2.050 GHz (mean 2.010 GHz). The mean frequency has a row of its own, which fails when the typed trim no longer fits the design.
 
-The buffers carry three quarters of the phase variance: the threshold of the first stage's nmos about half of their part, because its offset becomes a time offset on the slow input slope, and the gate lengths of xmp2 and xmp1 about 41%, because the kit draws one length for all the fingers of an instance (see the note on the mismatch draw). The buffers' inverters and head are therefore written as pairs of fingers, each pair its own instance, as the drawn block will list each finger. Every device added to sq_outbuf redraws every sample: the revision before this one gave 5.91 degrees at worst, and a run of this one with two devices fewer in the start sequence 3.97 degrees. The design's own budget of 4.5 degrees on the worst sample is not met in this revision and stands in signoff/pending.
+The buffers carry three quarters of the phase variance: the threshold of the first stage's nmos about half of their part, because its offset becomes a time offset on the slow input slope, and the gate lengths of xmp2 and xmp1 about 41%, because the kit draws one length for all the fingers of an instance (see the note on the mismatch draw). The buffers' inverters and head are therefore written as pairs of fingers, each pair its own instance, as the drawn block will list each finger. Every device added to sq_outbuf redraws every sample: the revision before this one gave 5.91 degrees at worst, and a run of this one with two devices fewer in the start sequence 3.97 degrees. 100 samples on another seed give a worst of 4.25 degrees, mean 2.11 and deviation 0.77 degrees (outside CI). The design's own budget of 4.5 degrees on the worst of the row's 30 samples is not met in this revision and stands in signoff/pending.
 
 ![mismatch samples](img/mismatch.png)
 

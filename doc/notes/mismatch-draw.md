@@ -52,4 +52,4 @@ Trials that were not kept, each over the row's 30 samples at typical with the ea
 A self-bias loop that holds each output's duty at 50% was weighed and not built: most of xmn1's offset moves both edges of the output the same way, and even an ideal loop would take one buffer's rising-edge sigma only from 1.06 to 0.92 degrees. The wider output stage costs supply current that the second hold flip-flop of the stop has since taken (3.93 mA at typical), and the rebalanced first stage another 0.06 mA, so neither is in the design.
 
 ## Result
-The finger pairs did not give the margin. In the clean-clone sign-off run of this revision, with the second hold flip-flop in every buffer (26 more devices, which redrew every sample again), the row's 30 samples give a worst of 5.06 degrees (sample 2), next 3.85, mean 2.17 and deviation 1.00 degrees, against 2.14 and 1.08 before, and the row holds against its 6 degrees. A run of the same 30 seeds one revision earlier, whose only difference was two devices of the start sequence, gave a worst of 3.97 degrees (sample 5), so the tail again moves with the draw. The budget of 4.5 degrees on the worst of 30 is not met, and the case stands in signoff/pending. The device table points at xmn1's threshold, now half of the buffers' part, which a duty loop does not cancel and more area would put on the ring node, so the next step is a first stage whose rising output edge does not hang on one nmos threshold. The run of 100 samples on another seed (`signoff sim` of the tuned bench with `--samples 100 --seed 7`) was started on this revision; its figures are given below where it ended.
+The finger pairs did not give the margin. In the clean-clone sign-off run of this revision, with the second hold flip-flop in every buffer (26 more devices, which redrew every sample again), the row's 30 samples give a worst of 5.06 degrees (sample 2), next 3.85, mean 2.17 and deviation 1.00 degrees, against 2.14 and 1.08 before, and the row holds against its 6 degrees. A run of the same 30 seeds one revision earlier, whose only difference was two devices of the start sequence, gave a worst of 3.97 degrees (sample 5), so the tail again moves with the draw. The budget of 4.5 degrees on the worst of 30 is not met, and the case stands in signoff/pending. The device table points at xmn1's threshold, now half of the buffers' part, which a duty loop does not cancel and more area would put on the ring node, so the next step is a first stage whose rising output edge does not hang on one nmos threshold. On this revision, 100 samples on another seed give a worst of 4.25 degrees, mean 2.11 and deviation 0.77 degrees (the tuned bench through `signoff sim` with `--samples 100 --seed 7` on this revision's netlists, extracted core, outside CI), against 4.00, 2.05 and 0.875 with the revision before on its own other seed. The row's 30 seeds hold the larger tail.
