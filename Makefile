@@ -39,7 +39,7 @@ crossings: setup rtl layout
 # the stop and restart at the fastest and slowest ring and on each corner's chosen band
 stop-sweep: setup layout
 	signoff sim benches/stop_sweep.toml powerdown --corner $(ALL_CORNERS) --at band=0 --at vlevel=0.9 --samples 0 --out build/stop-sweep/fastest
-	signoff sim benches/stop_sweep.toml powerdown --corner $(ALL_CORNERS) --at band=15 --at vlevel=0.5 --at tfall=12e-9 --at tstep=2e-9 --at tend=33e-9 --samples 0 --out build/stop-sweep/slowest
+	signoff sim benches/stop_sweep.toml powerdown --corner $(ALL_CORNERS) --at band=15 --at vlevel=0.5 --at tfall=14e-9 --at tstep=2e-9 --at tend=35e-9 --samples 0 --out build/stop-sweep/slowest
 	for pair in typ:7 slow:1 fast:15 slow_hot:1 fast_low:14 slow_bcs:2 fast_wcs:11; do \
 	  signoff sim benches/stop_sweep.toml powerdown --corner $${pair%%:*} --at band=$${pair##*:} --at vlevel=0.9 --samples 0 --out build/stop-sweep/chosen_$${pair%%:*} || exit 1; \
 	done

@@ -69,7 +69,7 @@ The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search 
 
 ### Power-down
 
-When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers. holdf is timed by fdiv, so it reaches each buffer at a share of that buffer's period that moves with the corner, the band and vctrl. Each buffer therefore takes it in two flip-flops on its own output's falling edge. The first may set at the very end of its window, and the second samples it a whole period later and cuts the output inverter's pull-up at the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop takes up to four ring periods for fdiv and two for the buffers, with the fixed delays of the prescaler and of holdf on top, so it is stated in ring periods: 5.7 to 7.0 periods after en falls on band 8 at vctrl 0.9 V at typical, slow and fast (2.82, 3.90 and 1.86 ns), 5.74 periods at the lowest running frequency (band 15 at vctrl 0.5 V at slow, 7.48 ns), and 5.5 to 9.7 periods over the sweep from the slowest to the fastest ring (powerdown bench, sign-off run, and `make stop-sweep`, extracted core). Sleep follows the last output by 4.86 ns at the lowest running frequency at slow (sign-off run) and by 1.38 ns at ss, 1.08 V, 0 C with bcs passives, where the sleep timer is shortest (`make stop-sweep`). The 5 ns stop time in the table below is set at band 8 and vctrl 0.9 V.
+When en falls, the outputs stop one at a time, each at its own falling edge, so none makes a short pulse. fdiv stops first: a flip-flop of two latches in the prescaler takes the request while fdiv is high and holds fdiv low from its next fall. Its output, holdf, is the stop request of the four buffers. holdf is timed by fdiv, so it reaches each buffer at a share of that buffer's period that moves with the corner, the band and vctrl. Each buffer therefore takes it in two flip-flops on its own output's falling edge. The first may set at the very end of its window, and the second samples it a whole period later and cuts the output inverter's pull-up at the start of a low half. clk0 keeps the prescaler running until fdiv has fallen. The stop takes up to four ring periods for fdiv and two for the buffers, with the fixed delays of the prescaler and of holdf on top, so it is stated in ring periods: 5.7 to 7.0 periods after en falls on band 8 at vctrl 0.9 V at typical, slow and fast (2.82, 3.90 and 1.86 ns, powerdown bench, sign-off run, extracted core), 5.74 periods at the lowest running frequency (band 15 at vctrl 0.5 V at slow, 7.48 ns), and 5.5 to 9.7 periods over the sweep from the slowest to the fastest ring (`make stop-sweep`, extracted core). Sleep follows the last output by 4.86 ns at the lowest running frequency at slow and by 1.38 ns at ss, 1.08 V, 0 C with bcs passives, where the sleep timer is shortest (`make stop-sweep`). The 5 ns stop time in the table below is set at band 8 and vctrl 0.9 V.
 
 Both latches of the second flip-flop must pass their input within half a period, and this sets the range of clean stops and starts. The sweep of the note on the stop at a corner crossing covers the seven corners and crossings on band 0 at vctrl 0.9 V, on each corner's chosen band at 0.9 V and on band 15 at 0.5 V. The stop is clean up to the chosen band's top at every corner and crossing (2.33 to 2.59 GHz), and up to band 0 at typical, fast and the ff crossings (3.4 to 4.0 GHz). The start is clean up to the chosen band's top at typical, fast and the ff crossings. At the ss corners at 1.08 V the second flip-flop's latches take most of a half period: the release misses above about 2.3 GHz (a rearm pulse of 32.7% and a restart with runts on the chosen band at 0.9 V in the sweep, and a rearm pulse of 22.4% on band 8 at 0.9 V at ss, 0 C, bcs in the sign-off run, where en rose again as the first latch's reset met the end of its window). Band 0 at 0.9 V fails at most corners, and fdiv's first pulse after sleep is 35% of its period on the chosen band at 0.9 V at slow. These cases stand in signoff/pending with their figures. One fixed upper frequency for the guarantee was not adopted, because the latches' speed follows the corner: the release misses at 2.34 GHz at the ss crossings, below the search's fastest trial at fast (band 8 at 0.7 V, 2.44 GHz), while at fast the stop and start are clean up to 4.0 GHz. The landed design with one flip-flop gave a 5.3% stop at ff, 1.08 V, 105 C, bcs on band 8 at 0.9 V, and a 14.2% stop and a restart with runts on the chosen band at 0.9 V at the ss corners.
 
