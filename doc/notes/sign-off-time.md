@@ -152,7 +152,7 @@ The run folders' times are read from the first and last file written in each, le
 
 The second hold flip-flop added 26 devices to each buffer and the finger pairs 11 more, 148 in a copy of the IP, about 23% of its devices. In one session on this machine the startup bench at typical took 140 CPU-seconds before and 164 after the flip-flop alone, and the bands bench at fast 1040 s before and 398 s after its three levels were split into ngspice runs side by side (benches/bands.py, same figures to the last digit; the machine's load was 5 to 6 in both). The new rows add runs of the powerdown bench: one at slow on band 15 at vctrl 0.5 V with a 33 ns record, three at the crossings in signoff/crossings.toml, and the planted fault release_edge reruns the startup bench at three corners. .ci/run now starts the three configurations side by side.
 
-Wall time of each bench's run folders in the clean-clone run of .ci/run of this revision, added over the corners, against the clean-clone run of the revision before (the table above, another session's machine, which ran nothing else). This run did not have the machine to itself: a powerdown trial at one crossing ran beside it for its first half, and a 100-sample mismatch run on eight workers for its last 40 minutes, so its times are an upper bound and not a like-for-like comparison.
+Wall time of each bench's run folders in the clean-clone run of .ci/run of this revision, added over the corners, against the clean-clone run of the revision before (the table above, another session's machine, which ran nothing else). This run did not have the machine to itself: powerdown trials at one corner or crossing ran beside it for about 25 of its 72 minutes, and a 100-sample mismatch run on two to eight workers for about 40, so its times are an upper bound and not a like-for-like comparison.
 
 | Bench | Before (minutes) | This revision (minutes) | Longest run (s) |
 |---|---|---|---|
@@ -172,4 +172,4 @@ Wall time of each bench's run folders in the clean-clone run of .ci/run of this 
 
 The bands bench's folders now hold three ngspice runs each, so their wall time is that of the longest level, and the model bench's three runs likewise. signoff starts as many runs as the machine has cores and does not see the runs inside a command bench, so with bands and model running, the machine held 12 to 16 ngspice processes on 8 cores for much of the run, and every bench's wall time grew with the load.
 
-The clean-clone run of .ci/run took more than an hour under that load, against the specification's 30-minute aim, and one run, the system bench at fast, passed its 40-minute limit and was stopped, which failed its row. The system bench's limit is now 60 minutes. With the flip-flop's devices in every run and the new powerdown runs, the rows cost more than the 30-minute aim on 8 cores even on an idle machine, which stands in signoff/pending.
+The clean-clone run of .ci/run took 4306 s under that load, against the specification's 30-minute aim, and two benches passed their limits and were stopped, which failed their rows: the system bench at fast (40 minutes) and the bands bench (15 minutes). The limits are now 60 and 30 minutes. With the flip-flop's devices in every run and the new powerdown runs, the rows cost more than the 30-minute aim on 8 cores even on an idle machine, which stands in signoff/pending.
