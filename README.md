@@ -24,7 +24,7 @@ Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv de
 
 ## Results
 
-sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, made by .ci/run in a clean clone, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. That run shared the machine with other simulations and its last line was SIGNOFF FAIL, for three benches that gave no figure: the bands bench and the system bench at fast passed their time limits (15 and 40 minutes, now 30 and 60), and the powerdown run at the lowest running frequency ended its record before the restart had settled (en now falls 2 ns later there). Those rows read "no figure" below. Every other row was met, and the revision with the new limits was not rerun whole. signoff/crossings.toml holds the stop and the restart at two crossings of the corners, where one row is open (below). signoff/pending lists the two stretch rows that stay unmet after three recorded attempts, the supply pushing and the V-to-I's share of the phase noise, which gate nothing and are printed as missed, the restart row at ss, 1.08 V, 0 C with bcs passives, and four cases outside CI from the sweep of the stop and start over the ring's range (`make stop-sweep`): the release of the buffers' second hold flip-flop above about 2.3 GHz at the ss corners, band 0 at vctrl 0.9 V, fdiv's first pulse after sleep at slow, and the first pulses after sleep on band 15 at 0.5 V (see Modes in the datasheet). .ci/run took 4306 s on 8 cores in that run, over the specification's 30-minute aim for CI, which is listed in signoff/pending with its breakdown. Every transient runs at a 5 ps maximum step, and the note on sign-off time (doc/notes/sign-off-time.md) gives the time of each bench. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
+sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted netlist. sq_vtoi, sq_outbuf, sq_prescaler and sq_preload are still schematics, with junction areas and the kit's devices. The figures below come from one whole `signoff run signoff/susquad.toml` on the extracted core of this revision, made by .ci/run in a clean clone, at the typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs) corners. That run shared the machine with other simulations and its last line was SIGNOFF FAIL, for three benches that gave no figure: the bands bench and the system bench at fast passed their time limits (15 and 40 minutes, now 30 and 60), and the powerdown run at the lowest running frequency ended its record before the restart had settled (en now falls 2 ns later there). The rows of the first two read "no figure" below, and the powerdown run at the lowest running frequency, rerun with the later en outside the clean clone, meets its three rows. Every other row was met, and the revision with the new limits was not rerun whole. signoff/crossings.toml holds the stop and the restart at two crossings of the corners, where one row is open (below). signoff/pending lists the two stretch rows that stay unmet after three recorded attempts, the supply pushing and the V-to-I's share of the phase noise, which gate nothing and are printed as missed, the restart row at ss, 1.08 V, 0 C with bcs passives, and four cases outside CI from the sweep of the stop and start over the ring's range (`make stop-sweep`): the release of the buffers' second hold flip-flop above about 2.3 GHz at the ss corners, band 0 at vctrl 0.9 V, fdiv's first pulse after sleep at slow, and the first pulses after sleep on band 15 at 0.5 V (see Modes in the datasheet). .ci/run took 4306 s on 8 cores in that run, over the specification's 30-minute aim for CI, which is listed in signoff/pending with its breakdown. Every transient runs at a 5 ps maximum step, and the note on sign-off time (doc/notes/sign-off-time.md) gives the time of each bench. [doc/datasheet.md](doc/datasheet.md) is the reference manual, with the curves, the model, the search's timing and the design figures behind these rows.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -55,9 +55,9 @@ sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted net
 | Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.14 | 47.87 | 48.3 | powerdown bench, extracted |
 | Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.8243 | 3.9019 | 1.8604 | powerdown bench, extracted |
 | Every output within 0.1 V of vss after en falls, at four phases of en, in periods of clk0 before the stop | at most 8 periods | 7.03 | 6.84 | 5.66 | powerdown bench, extracted |
-| Narrowest output pulse after en falls on band 15 at vctrl 0.5 V, at four phases of en, in percent of the running period | at least 40 % |  | no figure |  | powerdown bench, extracted |
-| Every output within 0.1 V of vss after en falls on band 15 at vctrl 0.5 V, in periods of clk0 before the stop | at most 8 periods |  | no figure |  | powerdown bench, extracted |
-| Time from the last output within 0.1 V of vss to sleep, on band 15 at vctrl 0.5 V, at four phases of en | at least 0 ns |  | no figure |  | powerdown bench, extracted |
+| Narrowest output pulse after en falls on band 15 at vctrl 0.5 V, at four phases of en, in percent of the running period | at least 40 % |  | 48.48 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
+| Every output within 0.1 V of vss after en falls on band 15 at vctrl 0.5 V, in periods of clk0 before the stop | at most 8 periods |  | 6.18 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
+| Time from the last output within 0.1 V of vss to sleep, on band 15 at vctrl 0.5 V, at four phases of en | at least 0 ns |  | 4.294 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
 | All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.621 | 4.2797 | 1.9681 | powerdown bench, extracted |
 | Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 45.51 | 42.52 | 45.2 | powerdown bench, extracted |
 | Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises, from power-down and after a stop before sleep | at most 0 | 0.0 | 0.0 | 0.0 | powerdown bench, extracted |
