@@ -34,11 +34,9 @@ def hold_timings(copy, after, setting):
     inner = ["mid"] + list(latches.STAGES)
     names = [f"v(xip{copy}.xbuf{phase}.{node})" for phase in PHASES for node in inner]
     time, waves = waveform.load(folder / f"powerdown_latches_{copy}.txt", names)
-    _, outputs = waveform.load(folder / f"powerdown_{copy}.txt", [f"v(c{copy}_{phase})" for phase in PHASES])
     timings = []
     for phase in PHASES:
         nodes = {node: waves[f"v(xip{copy}.xbuf{phase}.{node})"] for node in inner}
-        nodes["out"] = outputs[f"v(c{copy}_{phase})"]
         timings.append(latches.hold_timing(time, nodes, vdd, after, setting))
     return timings
 

@@ -1,5 +1,3 @@
-import numpy as np
-
 from susquad import waveform
 from susquad.errors import StopError
 
@@ -40,14 +38,14 @@ def _settles(time, values, vdd, after, setting, name):
 def hold_timing(time, nodes, vdd, after, setting=True):
     """Margins of a stop (setting) or a release through the flip-flops after a time.
 
-    nodes maps mid, out and the names in STAGES to arrays over time. The first
-    master takes its input while out is high and the second latch while mid is
-    high, so every window of a master ends at a rise of mid and every window of
-    a second latch at a fall of mid. The chain is traced back from hold's first
+    nodes maps mid and the names in STAGES to arrays over time. Each master takes
+    its input while mid is low and each second latch while mid is high, so every
+    window of a master ends at a rise of mid and every window of a second latch
+    at a fall of mid. The chain is traced back from hold's first
     edge, so that a first latch that glitches before it resolves is timed by the
     edge that the next latch actually took.
     """
-    missing = [name for name in ("mid", "out") + STAGES if name not in nodes]
+    missing = [name for name in ("mid",) + STAGES if name not in nodes]
     if missing:
         raise StopError(f"hold timing: no waveform for {', '.join(missing)}")
     half = vdd / 2
