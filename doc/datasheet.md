@@ -122,50 +122,54 @@ Every row of the specification, at the three corners of the sign-off run: typica
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 579.2 |  |  | system bench, extracted |
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 579.2 | 352 | 537.9 | system bench, extracted |
-| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 2.689 | 4.048 | 1.845 | startup bench, extracted |
-| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0491 | 0.013 | 0.0445 | tuned bench, extracted |
-| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 5.913 (worst of 30) |  |  | tuned bench, extracted |
-| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.66 to 48.67 | 48.2 to 48.21 | 49.11 to 49.12 | tuned bench, extracted |
-| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.063 | 0.7695 | 1.462 | bands bench, extracted |
-| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.391 | 2.475 | 4.027 | bands bench, extracted |
-| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1118 | 884.7 | 1097 | bands bench, extracted |
-| Supply current at 2.0 GHz | at most 4 mA | 3.789 |  |  | tuned bench, extracted |
-| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.092 | 0.747 | 0.435 | model bench, model against extracted |
-| Phase margin of the output buffer's self-bias loop | at least 45 deg | 70.51 | 66.47 | 74.32 | buffer_loop bench, schematic buffer |
-| Failures in the self-checking bench around the model | at most 0 | 0 |  |  | logic bench, model in Icarus |
-| Unknown outputs after reset in Icarus | at most 0 | 0 |  |  | logic bench, model in Icarus |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 489.29 |  |  | system bench, extracted |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 489.3 | 344.4 | no figure | system bench, extracted |
+| All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 3.1599 | 4.6568 | 2.3251 | startup bench, extracted |
+| Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0367 | 0.0201 | 0.0491 | tuned bench, extracted |
+| Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 5.057 (worst of 30) |  |  | tuned bench, extracted |
+| Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.545 | 47.884 | 49.025 | tuned bench, extracted |
+| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | no figure |  |  | bands bench, extracted |
+| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | no figure |  |  | bands bench, extracted |
+| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | no figure |  |  | bands bench, extracted |
+| Supply current at 2.0 GHz | at most 4 mA | 3.9706 |  |  | tuned bench, extracted |
+| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 0.474 | 0.342 | 0.0 | model bench, model against extracted |
+| Phase margin of the output buffer's self-bias loop | at least 45 deg | 69.2639 | 65.4375 | 72.9444 | buffer_loop bench, schematic buffer |
+| Failures in the self-checking bench around the model | at most 0 | 0.0 |  |  | logic bench, model in Icarus |
+| Unknown outputs after reset in Icarus | at most 0 | 0.0 |  |  | logic bench, model in Icarus |
 | Worst setup slack of the routed logic | at least 0 ns | 0.0102 |  |  | flow bench, routed logic |
 | Worst hold slack of the routed logic | at least 0 ns | 0.1005 |  |  | flow bench, routed logic |
-| Violations left after detailed routing | at most 0 | 0 |  |  | flow bench, routed logic |
-| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -97.85 | -98.57 | -98.48 | pnoise bench, estimate on extracted |
-| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3063 | 2623 | 2718 | bands bench, extracted |
-| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3063 | 2623 | 2718 | bands bench, extracted |
-| rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5 |  |  | search_order bench, behavioural ring |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.02972 |  |  | poweroff bench, extracted |
-| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.02972 | 0.003045 | 2.373 | poweroff bench, extracted |
-| Highest level of clk0 to clk270 and fdiv with en low, which also bounds any toggling | at most 0.1 V | 0 | 0 | 0 | poweroff bench, extracted |
-| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.27 | 47.76 | 48.44 | powerdown bench, extracted |
-| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 1.992 | 3.354 | 1.892 | powerdown bench, extracted |
-| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.21 | 3.386 | 1.645 | powerdown bench, extracted |
-| Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 43.65 | 42.09 | 43.31 | powerdown bench, extracted |
-| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises, from power-down and after a stop before sleep | at most 0 | 0 | 0 | 0 | powerdown bench, extracted |
-| The first rises after en rises come in phase order within a period (1) or not (0), from power-down and after a stop before sleep | at least 1 | 1 | 1 | 1 | powerdown bench, extracted |
-| Narrowest output pulse after en rises from cold and from the latch, in percent of the settled period | at least 40 % | 42.63 | 44.66 | 41.76 | startup bench, extracted |
-| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises from cold and from the latch | at most 0 | 0 | 0 | 0 | startup bench, extracted |
-| The first rises after en rises from cold and from the latch come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 1 | startup bench, extracted |
-| Narrowest output pulse with en tied high while vdd ramps from 0 in 2 ns, in percent of the settled period | at least 40 % | 45.7 | 48.18 | 44.67 | startup bench, extracted |
-| Swings that cross 0.3 or 0.7 of the supply of the moment and turn back, on clk0 to clk270 and fdiv, with en tied high while vdd ramps | at most 0 | 0 | 0 | 0 | startup bench, extracted |
-| The first rises with en tied high while vdd ramps come in phase order within a period (1) or not (0) | at least 1 | 1 | 1 | 1 | startup bench, extracted |
-| Lowest vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold on vring | at least 0 V | 0.356 | 0.3538 | 0.3811 | kick bench, extracted |
-| Narrowest output pulse after en falls with band_search driving band 1111, in percent of the running period | at least 40 % | 48.69 | 48.32 | 48.95 | stop_band bench, band_search in Icarus, extracted |
-| Time from the last output held to the first change of the band after en falls, with band_search driving the band | at least 0 ns | 12.74 | 11.51 | 11.41 | stop_band bench, band_search in Icarus, extracted |
-| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 2.011 (mean of 30) |  |  | tuned bench, extracted |
-| Frequency change on the chosen band at vctrl 0.7 V from 50 mV below to 50 mV above the supply, for 1 V and in percent of the frequency at the supply | at most 10 %/V (stretch) | 18.41 | 80.08 | 8.828 | pushing bench, extracted |
-| The ring devices' part of the phase noise at 4 MHz less the V-to-I's part | at least 0 dB (stretch) | -11.74 | -10.52 | -9.78 | pnoise bench, estimate on extracted |
+| Violations left after detailed routing | at most 0 | 0.0 |  |  | flow bench, routed logic |
+| Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -97.85 | -98.73 | -98.47 | pnoise bench, estimate on extracted |
+| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | no figure |  |  | bands bench, extracted |
+| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | no figure |  |  | bands bench, extracted |
+| rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5.0 |  |  | search_order bench, behavioural ring |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.0328845 |  |  | poweroff bench, extracted |
+| Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.0328845 | 0.00330975 | 2.59531 | poweroff bench, extracted |
+| Highest level of clk0 to clk270 and fdiv with en low, which also bounds any toggling | at most 0.1 V | 0.0 | 0.0 | 0.0 | poweroff bench, extracted |
+| Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.14 | 47.87 | 48.3 | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.8243 | 3.9019 | 1.8604 | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls, at four phases of en, in periods of clk0 before the stop | at most 8 periods | 7.03 | 6.84 | 5.66 | powerdown bench, extracted |
+| Narrowest output pulse after en falls on band 15 at vctrl 0.5 V, at four phases of en, in percent of the running period | at least 40 % |  | 48.48 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
+| Every output within 0.1 V of vss after en falls on band 15 at vctrl 0.5 V, in periods of clk0 before the stop | at most 8 periods |  | 6.18 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
+| Time from the last output within 0.1 V of vss to sleep, on band 15 at vctrl 0.5 V, at four phases of en | at least 0 ns |  | 4.294 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
+| All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.621 | 4.2797 | 1.9681 | powerdown bench, extracted |
+| Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 45.51 | 42.52 | 45.2 | powerdown bench, extracted |
+| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises, from power-down and after a stop before sleep | at most 0 | 0.0 | 0.0 | 0.0 | powerdown bench, extracted |
+| The first rises after en rises come in phase order within a period (1) or not (0), from power-down and after a stop before sleep | at least 1 | 1.0 | 1.0 | 1.0 | powerdown bench, extracted |
+| Narrowest output pulse after en rises from cold and from the latch, in percent of the settled period | at least 40 % | 44.62 | 45.09 | 43.2 | startup bench, extracted |
+| Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises from cold and from the latch | at most 0 | 0.0 | 0.0 | 0.0 | startup bench, extracted |
+| The first rises after en rises from cold and from the latch come in phase order within a period (1) or not (0) | at least 1 | 1.0 | 1.0 | 1.0 | startup bench, extracted |
+| Narrowest output pulse with en tied high while vdd ramps from 0 in 2 ns, in percent of the settled period | at least 40 % | 45.62 | 46.88 | 44.7 | startup bench, extracted |
+| Swings that cross 0.3 or 0.7 of the supply of the moment and turn back, on clk0 to clk270 and fdiv, with en tied high while vdd ramps | at most 0 | 0.0 | 0.0 | 0.0 | startup bench, extracted |
+| The first rises with en tied high while vdd ramps come in phase order within a period (1) or not (0) | at least 1 | 1.0 | 1.0 | 1.0 | startup bench, extracted |
+| Lowest vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold on vring | at least 0 V | 0.355967 | 0.353714 | 0.381027 | kick bench, extracted |
+| Narrowest output pulse after en falls with band_search driving band 1111, in percent of the running period | at least 40 % | 48.56 | 48.2 | 48.87 | stop_band bench, band_search in Icarus, extracted |
+| Time from the last output held to the first change of the band after en falls, with band_search driving the band | at least 0 ns | 11.4624 | 9.7661 | 12.3968 | stop_band bench, band_search in Icarus, extracted |
+| Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 2.010 (mean of 30) |  |  | tuned bench, extracted |
+| Frequency change on the chosen band at vctrl 0.7 V from 50 mV below to 50 mV above the supply, for 1 V and in percent of the frequency at the supply | at most 10 %/V (stretch) | 18.4584 | 81.4758 | 8.7677 | pushing bench, extracted |
+| The ring devices' part of the phase noise at 4 MHz less the V-to-I's part | at least 0 dB (stretch) | -11.71 | -10.3 | -9.75 | pnoise bench, estimate on extracted |
 
-"Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise).
+"Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. The figures come from the clean-clone run of .ci/run described in the README, on a shared machine: "no figure" marks the runs that passed their time limits there, and the three rows at band 15 and vctrl 0.5 V come from their rerun with en 2 ns later outside the clean clone. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise).
 
 ![band curves](img/bands.png)
 
