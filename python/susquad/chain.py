@@ -30,7 +30,7 @@ cl0 clk0 0 25f
 cl90 clk90 0 25f
 cl180 clk180 0 25f
 cl270 clk270 0 25f
-
+{extra}
 .control
 set num_threads=1
 set wr_singlescale
@@ -74,13 +74,14 @@ class Chain:
     the operating point it holds within about 0.1% from 2 ns on.
     """
 
-    def __init__(self, folder, header, netlist, vdd, rail_sense=False, inside=(), running=False):
+    def __init__(self, folder, header, netlist, vdd, rail_sense=False, inside=(), running=False, extra=()):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
         self.assembly = assembly(rail_sense, inside)
         self.running = running
+        self.extra = "\n".join(extra)
 
     def deck(self, name, band, vctrl, stop_ns, probes, step=STEP):
         sources = []
@@ -97,7 +98,7 @@ class Chain:
             enable = f"ven en_src 0 pwl(0 0 100p {self.vdd})"
         return DECK.format(title=f"chain {name}", name=name, header=self.header, netlist=self.netlist,
                            assembly=self.assembly, vdd=self.vdd, vctrl=level, enable=enable,
-                           band_sources="\n".join(sources), step=step, stop=stop_ns, probes=" ".join(probes))
+                           band_sources="\n".join(sources), extra=self.extra, step=step, stop=stop_ns, probes=" ".join(probes))
 
     def simulate(self, name, band, vctrl, stop_ns, probes, step=STEP):
         path = self.folder / f"{name}.sp"

@@ -101,6 +101,18 @@ def frequency(time, values, level, start=None, stop=None):
     return periods / (edges[-1] - edges[0])
 
 
+def period_mean(time, values, clock, level, start=None, stop=None):
+    """Mean of values over the whole clock periods between rising crossings in the window."""
+    edges = window(crossings(time, clock, level, "rise"), start, stop)
+    if len(edges) < 2:
+        raise MeasurementError(f"no whole clock period at {level:g} V in {_describe(start, stop)}")
+    time, values = _pair(time, values)
+    inside = (time > edges[0]) & (time < edges[-1])
+    points = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
+    samples = np.interp(points, time, values)
+    return np.trapezoid(samples, points) / (edges[-1] - edges[0])
+
+
 def _read_text(path):
     try:
         with open(path, "rb") as handle:
