@@ -29,6 +29,7 @@ signoff: setup rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 	signoff run signoff/crossings.toml
+	signoff run signoff/schematic.toml
 
 CROSSINGS := slow_hot,fast_low,slow_bcs,fast_wcs
 ALL_CORNERS := typ,slow,fast,$(CROSSINGS)

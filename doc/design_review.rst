@@ -474,3 +474,9 @@ are kept in the same table.
        stands in signoff/pending.
      - phase_error_mismatch row over 30 samples; 100 samples on another
        seed outside CI (note on the mismatch draw)
+   * - DR35
+     - band_search keeps a band one count step below 2.0 GHz, drawing
+       4.08 mA at 2.0 GHz (schematic).
+     - misses the supply budget
+     - Bits kept from 41 edges, ending at or above 2.0 GHz.
+     - supply_search row; logic bench

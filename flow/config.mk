@@ -23,9 +23,8 @@ export SETUP_SLACK_MARGIN = 0.15
 export HOLD_SLACK_MARGIN = 0.05
 
 # floorplan
-# placement density moves the fall counter's setup slack at slow by a few tens
-# of picoseconds either way (-0.027 ns at 0.55, 0.001 ns at 0.6, 0.034 ns at 0.65),
-# so it is set to 0.65
+# the counters' setup slack at slow moves by about 10 ps with the
+# placement density (0.055, 0.060 and 0.068 ns at 0.6, 0.65 and 0.7)
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(WORK_HOME)/tracks.tcl

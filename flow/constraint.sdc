@@ -35,6 +35,6 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fdiv]
 # periods after the window closes and are read one clk_ref period after it.
 # only their data path is bounded, within 10 ns less two periods of the slowest
 # search fdiv (2.8 ns).
-set counts [get_cells {rise_counter/count* fall_counter/count*}]
+set counts [get_cells {rise_counter/low* rise_counter/high* fall_counter/low* fall_counter/high*}]
 set_max_delay 4.0 -ignore_clock_latency -from $counts -to [get_clocks clk_ref]
 set_false_path -hold -from $counts -to [get_clocks clk_ref]

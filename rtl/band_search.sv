@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 
 module band_search #(
-  parameter int THRESHOLD = 40,
+  // a 2.0 GHz ring gives 40 edges in the window, and the count is one more or
+  // less with fdiv's phase, so a bit is kept from 41 on. a band below 2.0 GHz
+  // is never kept, and one up to a count step above it can be dropped
+  parameter int THRESHOLD = 41,
   parameter int WINDOW_PERIODS = 4
 ) (
   input  logic       clk_ref,
@@ -120,10 +123,15 @@ module band_search_counter (
   output logic [5:0] count
 );
 
-  logic window_meta;
-  logic window_sync;
-  logic window_last;
+  logic       window_meta;
+  logic       window_sync;
+  logic       window_last;
+  logic [2:0] low;
+  logic [2:0] high;
+  logic       carry;
 
+  // the carry into the upper half is registered a count ahead, as low reaches 7,
+  // so that no fdiv path runs through all six bits
   // reset release is asynchronous to fdiv and harmless, because window is low
   // then and every flop here already sees its reset value at its input
   always_ff @(posedge clock or negedge reset_n)
@@ -131,13 +139,26 @@ module band_search_counter (
       window_meta <= 1'b0;
       window_sync <= 1'b0;
       window_last <= 1'b0;
-      count       <= '0;
+      low         <= '0;
+      high        <= '0;
+      carry       <= 1'b0;
     end else begin
       window_meta <= window;
       window_sync <= window_meta;
       window_last <= window_sync;
-      if (window_sync)
-        count <= (window_last ? count : 6'd0) + 6'd1;
+      if (window_sync) begin
+        if (window_last) begin
+          low   <= low + 3'd1;
+          high  <= high + 3'(carry);
+          carry <= low == 3'd6;
+        end else begin
+          low   <= 3'd1;
+          high  <= '0;
+          carry <= 1'b0;
+        end
+      end
     end
+
+  assign count = {high, low};
 
 endmodule

@@ -38,14 +38,15 @@ package search_plan;
     endcase
   endfunction
 
-  // one count step either side of 2.0 GHz, and half steps
+  // one count step either side of 2.05 GHz, where the window holds the threshold's 41
+  // edges, and half steps
   function automatic real grid_ghz(input int step);
     case (step)
-      0: return 1.95;
-      1: return 1.975;
-      2: return 2.0;
-      3: return 2.025;
-      default: return 2.05;
+      0: return 2.0;
+      1: return 2.025;
+      2: return 2.05;
+      3: return 2.075;
+      default: return 2.1;
     endcase
   endfunction
 
@@ -90,7 +91,7 @@ module search_case #(
 
   // answer rule
   localparam real TARGET_GHZ = 2.0;
-  localparam int  THRESHOLD = 40;
+  localparam int  THRESHOLD = 41;
   localparam int  WINDOW_PERIODS = 4;
   localparam int  BIT_PERIODS = 5;
   localparam int  HOLD_PERIODS = 100;
@@ -524,26 +525,26 @@ module search_tb;
     );
   end
 
-  // Band 8 is the first trial and has run since reset, so at 2.000 GHz its count is
-  // exactly 40 whatever the phase, and one count step either side is 41 or 39.
-  search_case #(.INDEX(GRID + 0), .SET(0), .BAND(8), .GHZ(2.00), .PHASE_NS(5.731), .EN_RISE_NS(19.2), .RST_RISE_NS(36.7),
+  // Band 8 is the first trial and has run since reset, so at 2.050 GHz its count is
+  // exactly the threshold's 41 whatever the phase, and one count step either side is 42 or 40.
+  search_case #(.INDEX(GRID + 0), .SET(0), .BAND(8), .GHZ(2.05), .PHASE_NS(5.731), .EN_RISE_NS(19.2), .RST_RISE_NS(36.7),
                 .STATED_BAND(8))
     threshold_settled (.finished(finished[GRID + 0]), .failed(failed[GRID + 0]), .answer(answer[GRID + 0]));
-  search_case #(.INDEX(GRID + 1), .SET(0), .BAND(8), .GHZ(2.05), .PHASE_NS(2.284), .EN_RISE_NS(15.8), .RST_RISE_NS(39.1),
+  search_case #(.INDEX(GRID + 1), .SET(0), .BAND(8), .GHZ(2.10), .PHASE_NS(2.284), .EN_RISE_NS(15.8), .RST_RISE_NS(39.1),
                 .STATED_BAND(8))
     step_above (.finished(finished[GRID + 1]), .failed(failed[GRID + 1]), .answer(answer[GRID + 1]));
-  search_case #(.INDEX(GRID + 2), .SET(0), .BAND(8), .GHZ(1.95), .PHASE_NS(7.046), .EN_RISE_NS(21.5), .RST_RISE_NS(42.4),
+  search_case #(.INDEX(GRID + 2), .SET(0), .BAND(8), .GHZ(2.00), .PHASE_NS(7.046), .EN_RISE_NS(21.5), .RST_RISE_NS(42.4),
                 .STATED_BAND(7))
     step_below (.finished(finished[GRID + 2]), .failed(failed[GRID + 2]), .answer(answer[GRID + 2]));
 
-  // Band 4 at 2.000 GHz follows band 8 at 1.45 GHz, whose rate still sets the first edge
-  // of the window. A first edge later than 1 ns into the window leaves 39 counts and the
-  // search ends on band 3, which is the case for this en phase. The second phase puts
-  // the first edge early and keeps band 4.
-  search_case #(.INDEX(GRID + 3), .SET(0), .BAND(4), .GHZ(2.00), .PHASE_NS(3.3), .EN_RISE_NS(14.1), .RST_RISE_NS(38.2),
+  // Band 4 at 2.050 GHz follows band 8 at 1.49 GHz, whose rate still sets the first edge
+  // of the window. A late first edge leaves 40 counts and the search ends on band 3,
+  // which is the case for this en phase. The second phase puts the first edge early and
+  // keeps band 4.
+  search_case #(.INDEX(GRID + 3), .SET(0), .BAND(4), .GHZ(2.05), .PHASE_NS(3.3), .EN_RISE_NS(13.8), .RST_RISE_NS(38.2),
                 .STATED_BAND(3))
     threshold_late_edge (.finished(finished[GRID + 3]), .failed(failed[GRID + 3]), .answer(answer[GRID + 3]));
-  search_case #(.INDEX(GRID + 4), .SET(0), .BAND(4), .GHZ(2.00), .PHASE_NS(3.3), .EN_RISE_NS(14.8), .RST_RISE_NS(38.2),
+  search_case #(.INDEX(GRID + 4), .SET(0), .BAND(4), .GHZ(2.05), .PHASE_NS(3.3), .EN_RISE_NS(14.8), .RST_RISE_NS(38.2),
                 .STATED_BAND(4))
     threshold_early_edge (.finished(finished[GRID + 4]), .failed(failed[GRID + 4]), .answer(answer[GRID + 4]));
 
@@ -614,60 +615,60 @@ module search_tb;
   // of the search before the force where one completes.
 
   // band_force high before en and rst_n rise
-  search_case #(.INDEX(GRID + 20), .SET(1), .BAND(6), .GHZ(2.025), .PHASE_NS(4.218), .EN_RISE_NS(13.7), .RST_RISE_NS(36.4),
+  search_case #(.INDEX(GRID + 20), .SET(1), .BAND(6), .GHZ(2.075), .PHASE_NS(4.218), .EN_RISE_NS(13.7), .RST_RISE_NS(36.4),
                 .FORCE_RISE_NS(2.0), .FORCE_FALL_NS(402.3), .BAND_IN(11), .STATED_BAND(6))
     forced_before_reset (.finished(finished[GRID + 20]), .failed(failed[GRID + 20]), .answer(answer[GRID + 20]));
 
   // band_force rising during bit 3, bit 2, bit 1 and bit 0
-  search_case #(.INDEX(GRID + 21), .SET(0), .BAND(11), .GHZ(2.025), .PHASE_NS(6.3), .EN_RISE_NS(15.1), .RST_RISE_NS(37.2),
+  search_case #(.INDEX(GRID + 21), .SET(0), .BAND(11), .GHZ(2.075), .PHASE_NS(6.3), .EN_RISE_NS(15.1), .RST_RISE_NS(37.2),
                 .FORCE_RISE_NS(71.9), .FORCE_FALL_NS(352.6), .BAND_IN(4), .FORCE_BIT(3), .STATED_BAND(11))
     force_bit3 (.finished(finished[GRID + 21]), .failed(failed[GRID + 21]), .answer(answer[GRID + 21]));
-  search_case #(.INDEX(GRID + 22), .SET(1), .BAND(3), .GHZ(2.025), .PHASE_NS(2.871), .EN_RISE_NS(18.4), .RST_RISE_NS(40.6),
+  search_case #(.INDEX(GRID + 22), .SET(1), .BAND(3), .GHZ(2.075), .PHASE_NS(2.871), .EN_RISE_NS(18.4), .RST_RISE_NS(40.6),
                 .FORCE_RISE_NS(118.4), .FORCE_FALL_NS(377.0), .BAND_IN(9), .FORCE_BIT(2), .STATED_BAND(3))
     force_bit2 (.finished(finished[GRID + 22]), .failed(failed[GRID + 22]), .answer(answer[GRID + 22]));
-  search_case #(.INDEX(GRID + 23), .SET(0), .BAND(5), .GHZ(2.025), .PHASE_NS(8.642), .EN_RISE_NS(12.9), .RST_RISE_NS(33.8),
+  search_case #(.INDEX(GRID + 23), .SET(0), .BAND(5), .GHZ(2.075), .PHASE_NS(8.642), .EN_RISE_NS(12.9), .RST_RISE_NS(33.8),
                 .FORCE_RISE_NS(163.5), .FORCE_FALL_NS(421.7), .BAND_IN(15), .FORCE_BIT(1), .STATED_BAND(5))
     force_bit1 (.finished(finished[GRID + 23]), .failed(failed[GRID + 23]), .answer(answer[GRID + 23]));
-  search_case #(.INDEX(GRID + 24), .SET(0), .BAND(13), .GHZ(2.025), .PHASE_NS(1.517), .EN_RISE_NS(16.6), .RST_RISE_NS(39.3),
+  search_case #(.INDEX(GRID + 24), .SET(0), .BAND(13), .GHZ(2.075), .PHASE_NS(1.517), .EN_RISE_NS(16.6), .RST_RISE_NS(39.3),
                 .FORCE_RISE_NS(226.2), .FORCE_FALL_NS(468.8), .BAND_IN(0), .FORCE_BIT(0), .STATED_BAND(13))
     force_bit0 (.finished(finished[GRID + 24]), .failed(failed[GRID + 24]), .answer(answer[GRID + 24]));
 
   // band_force after done, from a slow, the fastest and the slowest band, so the
   // first window of the fresh search opens on different ring rates
-  search_case #(.INDEX(GRID + 25), .SET(1), .BAND(3), .GHZ(2.025), .PHASE_NS(5.555), .EN_RISE_NS(14.3), .RST_RISE_NS(38.9),
+  search_case #(.INDEX(GRID + 25), .SET(1), .BAND(3), .GHZ(2.075), .PHASE_NS(5.555), .EN_RISE_NS(14.3), .RST_RISE_NS(38.9),
                 .FORCE_RISE_NS(402.6), .FORCE_FALL_NS(611.4), .BAND_IN(12), .STATED_BAND(3))
     force_after_done (.finished(finished[GRID + 25]), .failed(failed[GRID + 25]), .answer(answer[GRID + 25]));
-  search_case #(.INDEX(GRID + 26), .SET(0), .BAND(5), .GHZ(2.025), .PHASE_NS(9.05), .EN_RISE_NS(13.3), .RST_RISE_NS(31.7),
+  search_case #(.INDEX(GRID + 26), .SET(0), .BAND(5), .GHZ(2.075), .PHASE_NS(9.05), .EN_RISE_NS(13.3), .RST_RISE_NS(31.7),
                 .FORCE_RISE_NS(322.4), .FORCE_FALL_NS(516.9), .BAND_IN(0), .STATED_BAND(5))
     release_from_fastest (.finished(finished[GRID + 26]), .failed(failed[GRID + 26]), .answer(answer[GRID + 26]));
-  search_case #(.INDEX(GRID + 27), .SET(1), .BAND(3), .GHZ(2.025), .PHASE_NS(2.3), .EN_RISE_NS(19.9), .RST_RISE_NS(41.1),
+  search_case #(.INDEX(GRID + 27), .SET(1), .BAND(3), .GHZ(2.075), .PHASE_NS(2.3), .EN_RISE_NS(19.9), .RST_RISE_NS(41.1),
                 .FORCE_RISE_NS(297.6), .FORCE_FALL_NS(548.2), .BAND_IN(15), .STATED_BAND(3))
     release_from_slowest (.finished(finished[GRID + 27]), .failed(failed[GRID + 27]), .answer(answer[GRID + 27]));
 
   // band_in changed twice while forced, and twice during a search that is not forced
-  search_case #(.INDEX(GRID + 28), .SET(0), .BAND(9), .GHZ(2.025), .PHASE_NS(3.9), .EN_RISE_NS(17.2), .RST_RISE_NS(38.8),
+  search_case #(.INDEX(GRID + 28), .SET(0), .BAND(9), .GHZ(2.075), .PHASE_NS(3.9), .EN_RISE_NS(17.2), .RST_RISE_NS(38.8),
                 .FORCE_RISE_NS(151.3), .FORCE_FALL_NS(455.9), .BAND_IN(3), .BAND_IN_NEXT_NS(247.7), .BAND_IN_NEXT(12),
                 .BAND_IN_LAST_NS(318.2), .BAND_IN_LAST(0), .STATED_BAND(9))
     band_in_forced (.finished(finished[GRID + 28]), .failed(failed[GRID + 28]), .answer(answer[GRID + 28]));
-  search_case #(.INDEX(GRID + 29), .SET(1), .BAND(6), .GHZ(2.025), .PHASE_NS(7.2), .EN_RISE_NS(11.4), .RST_RISE_NS(34.7),
+  search_case #(.INDEX(GRID + 29), .SET(1), .BAND(6), .GHZ(2.075), .PHASE_NS(7.2), .EN_RISE_NS(11.4), .RST_RISE_NS(34.7),
                 .BAND_IN(15), .BAND_IN_NEXT_NS(133.3), .BAND_IN_NEXT(0), .BAND_IN_LAST_NS(201.4), .BAND_IN_LAST(9),
                 .STATED_BAND(6))
     band_in_unforced (.finished(finished[GRID + 29]), .failed(failed[GRID + 29]), .answer(answer[GRID + 29]));
 
   // en low while forced, then raised while still forced
-  search_case #(.INDEX(GRID + 30), .SET(0), .BAND(11), .GHZ(2.025), .PHASE_NS(5.0), .EN_RISE_NS(14.2), .RST_RISE_NS(36.9),
+  search_case #(.INDEX(GRID + 30), .SET(0), .BAND(11), .GHZ(2.075), .PHASE_NS(5.0), .EN_RISE_NS(14.2), .RST_RISE_NS(36.9),
                 .EN_DROP_NS(251.7), .EN_RAISE_NS(309.4), .FORCE_RISE_NS(148.3), .FORCE_FALL_NS(412.8), .BAND_IN(7),
                 .STATED_BAND(11))
     enable_low_forced (.finished(finished[GRID + 30]), .failed(failed[GRID + 30]), .answer(answer[GRID + 30]));
 
   // rst_n pulsed low while forced
-  search_case #(.INDEX(GRID + 31), .SET(1), .BAND(6), .GHZ(2.025), .PHASE_NS(6.75), .EN_RISE_NS(12.4), .RST_RISE_NS(35.5),
+  search_case #(.INDEX(GRID + 31), .SET(1), .BAND(6), .GHZ(2.075), .PHASE_NS(6.75), .EN_RISE_NS(12.4), .RST_RISE_NS(35.5),
                 .RST_DROP_NS(203.3), .RST_RAISE_NS(214.1), .FORCE_RISE_NS(120.6), .FORCE_FALL_NS(340.2), .BAND_IN(13),
                 .STATED_BAND(6))
     reset_pulse_forced (.finished(finished[GRID + 31]), .failed(failed[GRID + 31]), .answer(answer[GRID + 31]));
 
   // band_force falls while en is low, so en starts the search
-  search_case #(.INDEX(GRID + 32), .SET(0), .BAND(13), .GHZ(2.025), .PHASE_NS(3.1), .EN_RISE_NS(15.8), .RST_RISE_NS(38.1),
+  search_case #(.INDEX(GRID + 32), .SET(0), .BAND(13), .GHZ(2.075), .PHASE_NS(3.1), .EN_RISE_NS(15.8), .RST_RISE_NS(38.1),
                 .EN_DROP_NS(180.2), .EN_RAISE_NS(287.6), .FORCE_RISE_NS(98.7), .FORCE_FALL_NS(221.4), .BAND_IN(2),
                 .STATED_BAND(13))
     release_enable_low (.finished(finished[GRID + 32]), .failed(failed[GRID + 32]), .answer(answer[GRID + 32]));

@@ -121,8 +121,9 @@ def run(folder, name):
 
 
 def search_band(measure, target_ghz=TARGET_GHZ):
-    """Band by successive approximation with the search's own rule: a bit is kept
-    while the ring runs at or above the target. measure(band) gives GHz at 0.7 V."""
+    """Band by successive approximation with the ideal rule: a bit is kept while the
+    ring runs at or above the target, which ends on the slowest such band, the slowest
+    band that band_search can end on. measure(band) gives GHz at 0.7 V."""
     band = 0
     trials = {}
     for bit in (3, 2, 1, 0):

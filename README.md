@@ -88,7 +88,7 @@ make system    # the whole circuit with the band search at the typical corner
 make test      # the measurement package's tests
 ```
 
-Both install their Python packages first, and `make system` also builds the band search's simulation model and the core's layout, whose extracted netlist it simulates. It runs for about 10 minutes on one core (563 s in a fresh clone, the machine otherwise idle). `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs the three sign-off configurations, and `make crossings` runs every bench with corners at the four corner crossings. `make stop-sweep` runs the powerdown bench at the seven corners and crossings on band 0 at vctrl 0.9 V, on each corner's chosen band at 0.9 V and on band 15 at 0.5 V, and prints the hold latches' timing margins with its figures. `make plots` redraws the datasheet's plots from the last `make signoff`. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
+Both install their Python packages first, and `make system` also builds the band search's simulation model and the core's layout, whose extracted netlist it simulates. It runs for about 10 minutes on one core (563 s in a fresh clone, the machine otherwise idle). `make layout` draws the core into build/gds, `make rules` checks it against LU.b and the wide-line spacing rules, `make logic` runs the search's testbench and reset test around the model, `make flow` places, routes and times the search logic, `make signoff` runs the four sign-off configurations, and `make crossings` runs every bench with corners at the four corner crossings. `make stop-sweep` runs the powerdown bench at the seven corners and crossings on band 0 at vctrl 0.9 V, on each corner's chosen band at 0.9 V and on band 15 at 0.5 V, and prints the hold latches' timing margins with its figures. `make plots` redraws the datasheet's plots from the last `make signoff`. `.ci/run` builds everything from source, runs the tests, the layout rules and every configuration in signoff/, and prints the open items and its own time.
 
 ## Layout of the project
 
@@ -98,9 +98,9 @@ Both install their Python packages first, and `make system` also builds the band
 | rtl/ | band_search, its wrapper for d_cosim, and the real-number model of the ring and prescaler |
 | flow/ | the OpenROAD flow script, configuration and constraints for band_search |
 | layout/ | the core's layout script and the kit-cell generator it calls |
-| benches/ | the sign-off decks and their measurement scripts (the power-down decks poweroff.sp and powerdown.sp among them), the bands runner (bands.py), the trim search (tuned.py), the configuration of make stop-sweep, the model, logic and phase-noise benches, block decks (blocks/) and the logic demonstration (cosim/) |
+| benches/ | the sign-off decks and their measurement scripts (the power-down decks poweroff.sp and powerdown.sp among them), the bands runner (bands.py), the trim search (tuned.py), the supply current on the bands where the search can end (supply.py), the configuration of make stop-sweep, the model, logic and phase-noise benches, block decks (blocks/) and the logic demonstration (cosim/) |
 | python/susquad/ | frequency, phase, duty, settling, stop, hold-latch timing, capture and band-table measurements, the model fit, the noise sums, the flow report reader and the layout rule script |
 | sizing/ | device and inverter tables from ngspice sweeps, and the script that makes them |
-| signoff/ | the sign-off configurations (susquad.toml, core.toml, crossings.toml), the locked limits and the open items |
+| signoff/ | the sign-off configurations (susquad.toml, core.toml, crossings.toml, schematic.toml), the locked limits and the open items |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | pytest tests, their inputs (cases/) and the planted faults (faults/) |

@@ -1,6 +1,6 @@
 # Susquad datasheet
 
-Susquad generates four clock phases at 2.0 GHz on IHP SG13G2 sg13_lv devices. The ring core runs from its own rail, vring, which the V-to-I feeds with a current set by vctrl. The band bank on each ring node trades frequency for capacitance in 16 binary steps, and the band search picks the slowest band that still runs at or above 2.0 GHz with vctrl at 0.7 V. A later PLL then steers vctrl over 0.5 to 0.9 V on that band.
+Susquad generates four clock phases at 2.0 GHz on IHP SG13G2 sg13_lv devices. The ring core runs from its own rail, vring, which the V-to-I feeds with a current set by vctrl. The band bank on each ring node trades frequency for capacitance in 16 binary steps, and the band search picks a band that runs above 2.0 GHz with vctrl at 0.7 V: the slowest such band, or the next faster one where the slowest runs within one count step (2.5%) of 2.0 GHz. A later PLL then steers vctrl over 0.5 to 0.9 V on that band.
 
 The ring core, sq_core, is drawn, and its extracted netlist (Magic, capacitance only) stands in every bench. With en low the outputs stop cleanly and the IP sleeps on leakage alone, and band_force pins the band (see Modes). The V-to-I, the buffers and the prescaler are schematics with the kit's junction areas. Every figure names the run that made it. "The sign-off run" is the whole `signoff run signoff/susquad.toml` of this revision on the extracted core that .ci/run made in a clean clone. "Block decks" are the decks in benches/blocks, run by benches/blocks/run_corners.py on the schematic.
 
@@ -33,7 +33,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 
 When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.05 ns at every corner (2.69 ns at typical, startup bench, sign-off run). vcas starts from vss, with both cascodes fully on, and reaches its bias of 0.51 V from below in about 10 ns. Meanwhile the frequency changes by less than 1% from 4 ns on (typical, band 8, vctrl 0.7 V, extracted core, a trial run outside CI).
 
-rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 40 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
+rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 41 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
 | Event | Reference periods after the synchroniser releases | Time after rst_n rises (system bench) |
 |---|---|---|
@@ -41,7 +41,7 @@ rst_n and en are released through a two-flop synchroniser on clk_ref, so the ord
 | bit 3, 2, 1, 0 decided | 6, 11, 16, 21 | every 50 ns |
 | done rises, band holds | 21 | 225 ns at typical |
 
-The count rule reads the edges inside the window, so a ring at f reads about 20 f/GHz counts, one count more or less with the phase of fdiv. A band that runs up to one count step (2.5%) below 2.0 GHz can therefore be kept. The synchronisers delay when an edge is counted, not which edges are counted, so the first edges of a window still come from the ring on its previous trial band (see the design review, R3.1).
+The count rule reads the edges inside the window, so a ring at f reads about 20 f/GHz counts, one count more or less with the phase of fdiv. A band below 2.0 GHz reads 40 at most and is never kept, and a band that runs up to one count step (2.5%) above 2.0 GHz can be dropped, so the search ends on the slowest band at or above 2.0 GHz or on the next faster one. The faster band needs less current for 2.0 GHz (see Supply current). The synchronisers delay when an edge is counted, not which edges are counted, so the first edges of a window still come from the ring on its previous trial band (see the design review, R3.1).
 
 The count registers reach the clk_ref domain without a synchroniser. They stop two fdiv periods after the window closes and are read one reference period after it, which holds for fdiv above about 240 MHz with the routed path at the slow Liberty corner. The slowest search trial (band 8 at slow) runs fdiv near 370 MHz (1.485 GHz on the bands bench). The flow's constraints bound that path to 4 ns as a documented exception.
 
@@ -55,9 +55,9 @@ The count registers reach the clk_ref domain without a synchroniser. They stop t
 | Worst hold slack, slow and fast Liberty, 5% derate | 0.1005 ns | flow bench |
 | Violations after detailed routing | 0 | flow bench |
 
-The search bench sets the model so that each band in turn is the answer at 1.95, 1.975, 2.000, 2.025 and 2.05 GHz, with three sets of band steps (15% to 4.8%, 6.2% to 3.3% and 1.7% to 1.4%). It adds rings too slow on every band (answer band 0) and too fast on every band (band 15), rst_n released before and after en, en dropped during the search and after done (twice with en falling 0.6 ns before and after a clk_ref edge, the shortest and longest hold of the band), and a reset pulse during a bit. The bench's model takes en's fall at the second clk_ref edge after it, as the synchroniser does. The forced-band cases force the band before reset release, during each of the four bits and after done, change band_in twice while forced, release the force to a fresh search that must end on the unforced answer, drop en while forced and raise it again, pulse rst_n while forced, and release the force while en is low. Each case computes its expected answer from the model's own edge times and the count rule, checks band and done at every reference period, checks that done rises once at its stated time, and holds band for 100 periods after done.
+The search bench sets the model so that each band in turn runs at 2.000, 2.025, 2.050, 2.075 and 2.100 GHz, around the 41 edges of 2.05 GHz, with three sets of band steps (15% to 4.8%, 6.2% to 3.3% and 1.7% to 1.4%). It adds rings too slow on every band (answer band 0) and too fast on every band (band 15), rst_n released before and after en, en dropped during the search and after done (twice with en falling 0.6 ns before and after a clk_ref edge, the shortest and longest hold of the band), and a reset pulse during a bit. The bench's model takes en's fall at the second clk_ref edge after it, as the synchroniser does. The forced-band cases force the band before reset release, during each of the four bits and after done, change band_in twice while forced, release the force to a fresh search that must end on the unforced answer, drop en while forced and raise it again, pulse rst_n while forced, and release the force while en is low. Each case computes its expected answer from the model's own edge times and the count rule, checks band and done at every reference period, checks that done rises once at its stated time, and holds band for 100 periods after done.
 
-The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search on ihp-sg13g2 with clk_ref at 10 ns and fdiv at 1.25 ns (3.0 GHz at most during the search, divided by 4), then OpenSTA on the routed netlist and its parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner at a time. The counter is synthesised as its own module, because flat synthesis shared its increment with the edge sum and missed the fdiv period. band_force and band_in are constrained as asynchronous inputs with one reference period from a clk_ref edge and no hold check. Placement density is 0.65, because the fall counter's setup slack at slow moves by a few tens of picoseconds with it (-0.027 ns at 0.55, 0.001 ns at 0.6).
+The flow bench (flow/run.sh) runs the kit's stock OpenROAD flow for band_search on ihp-sg13g2 with clk_ref at 10 ns and fdiv at 1.25 ns (3.0 GHz at most during the search, divided by 4), then OpenSTA on the routed netlist and its parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner at a time. The counter is synthesised as its own module, because flat synthesis shared its increment with the edge sum and missed the fdiv period, and it registers the carry into its upper three bits one count ahead, so that no fdiv path runs through all six bits. band_force and band_in are constrained as asynchronous inputs with one reference period from a clk_ref edge and no hold check. The setup slack at slow moves by about 10 ps with the placement density (0.055, 0.060 and 0.068 ns at 0.6, 0.65 and 0.7, flow bench runs), which is set to 0.65.
 
 ## Modes
 
@@ -205,7 +205,7 @@ rtl/sq_ring_model.sv models the ring and the prescaler for the logic benches:
 
 f = I(vctrl) / (k (C0 + b Cu)), with I(vctrl) = I07 + S (vctrl - 0.7) + Q (vctrl - 0.7)^2 and k = K (I / I07)^a, and fdiv = f / 4.
 
-b is the band code weighted 1, 2, 4 and 8. The swing factor k grows slowly with the rail current because the ring's rail voltage, and with it the charge per cycle, rises with the current. The model bench (benches/model.py) fits it at each corner from two transients of the whole chain, band 0 and band 15, each with vctrl held at 0.7 V and then stepped to 0.9 and 0.5 V, with the ring's rail current read through a 0 V source between the V-to-I and the core. Frequency and current fix only the products k C0 and k Cu, so Cu is set to the drawn unit's 8.64 fF (2.4 by 2.4 um at 1.5 fF/um2) and k carries the corner's capacitance. The bench then finds the band that the transistors choose, by successive approximation at 0.7 V with the search's own rule, and compares the model with the transistors on that band and its two neighbours. The mid bands are never fitted, so they test the binary weighting.
+b is the band code weighted 1, 2, 4 and 8. The swing factor k grows slowly with the rail current because the ring's rail voltage, and with it the charge per cycle, rises with the current. The model bench (benches/model.py) fits it at each corner from two transients of the whole chain, band 0 and band 15, each with vctrl held at 0.7 V and then stepped to 0.9 and 0.5 V, with the ring's rail current read through a 0 V source between the V-to-I and the core. Frequency and current fix only the products k C0 and k Cu, so Cu is set to the drawn unit's 8.64 fF (2.4 by 2.4 um at 1.5 fF/um2) and k carries the corner's capacitance. The bench then finds the band that the transistors choose, by successive approximation at 0.7 V with the ideal rule (the slowest band at or above 2.0 GHz), and compares the model with the transistors on that band and its two neighbours. The mid bands are never fitted, so they test the binary weighting.
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
@@ -274,13 +274,13 @@ The ring runs from the V-to-I's output current alone, so the frequency follows v
 | V-to-I current at that rail (mA) | 2.199 | 1.674 | 2.680 |
 | V-to-I output conductance at that rail (mS) | 0.370 | 1.883 | 0.172 |
 
-Figures of the pushing bench in the sign-off run (extracted core, schematic V-to-I). Three copies of the IP run from the operating point at vctrl 0.7 V, at vdd and 50 mV either side, each with its own bias, en and band buffers. The band comes from a successive-approximation search in the same transient with band_search's rule, read on the middle copy over four periods from 1.5 ns after each trial band is switched in, and the pushing is read in the trial that ran the chosen band. A fourth V-to-I with its rail forced to the middle copy's mean rail gives the output conductance from two operating points 10 mV apart. The project's stretch row of 10 %/V is met at fast only. With the first cascode bias (xpcb 6u) the cascodes ran in triode at typical, and the same bench gave 33.6, 74.4 and 15.9 %/V and 0.98, 1.81 and 0.49 mS.
+Figures of the pushing bench in the sign-off run (extracted core, schematic V-to-I). Three copies of the IP run from the operating point at vctrl 0.7 V, at vdd and 50 mV either side, each with its own bias, en and band buffers. The band comes from a successive-approximation search in the same transient with the ideal rule (the slowest band at or above 2.0 GHz), read on the middle copy over four periods from 1.5 ns after each trial band is switched in, and the pushing is read in the trial that ran the chosen band. A fourth V-to-I with its rail forced to the middle copy's mean rail gives the output conductance from two operating points 10 mV apart. The project's stretch row of 10 %/V is met at fast only. With the first cascode bias (xpcb 6u) the cascodes ran in triode at typical, and the same bench gave 33.6, 74.4 and 15.9 %/V and 0.98, 1.81 and 0.49 mS.
 
 About half of the pushing at typical comes from the input branches, not the output. Their drains follow vdd, and their output conductance (xnt 12u at 0.5 um and xnf) reaches the rail multiplied by the mirror ratio: with the rail held, the V-to-I's current moves by 0.78 mS times dVdd, of which 0.37 mS is the output conductance (operating points of sq_vtoi alone at typical, a run outside CI). A regulated output cascode was built and measured, and took the output conductance to 0.022 mS at typical but the pushing only to 16.0 %/V, while its amplifier's noise raised the V-to-I's part of the phase noise by 3.6 dB and the start at slow took 5.5 ns, so it was left out. The three attempts and their figures are in the note on supply pushing.
 
 ## Supply current
 
-At 2.0 GHz and typical the IP draws 3.79 mA from vdd (tuned bench, sign-off run, band 7 trimmed to 2.010 GHz at 0.6964 V), against the 4.0 mA limit. The revision before drew 3.63 mA on band 6. The wider cascode bias makes the mirror's ratio more exact and raises the V-to-I's current at 0.7 V by about 2%, so band 7 now reaches 2.0 GHz at 0.7 V and the trim stays on it, and band 7's larger bank needs more ring current for the same frequency.
+At 2.0 GHz and typical the IP draws at most 3.948 mA, the 20 uA of ibias included, against the 4.0 mA limit (supply_search row, signoff/schematic.toml, schematic). The figure is the worst over the bands where band_search can end, each trimmed to 2.000 GHz within 0.1%: band 9 at vctrl 0.686 V, the slowest band at or above 2.0 GHz, and band 8 at 0.665 V, which draws 3.829 mA. A slower band needs more ring current for the same frequency, because the current at a given frequency follows the node capacitance, so the search never ending below 2.0 GHz keeps the current within the limit. The supply bench runs each band from the operating point with en high, with fdiv driving two kit flip-flops' clock pins and 5 fF of wire from a supply of their own, and averages the current from vdd over whole clk0 periods from 2 to 6 ns. The figure covers the analog blocks. The supply_current row of the Performance table is the tuned bench's reading on the extracted core, from vdd alone, on the slowest band at or above 2.0 GHz.
 
 | Part | Current | Source |
 |---|---|---|

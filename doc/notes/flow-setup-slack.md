@@ -8,3 +8,5 @@ Timed with ideal clocks and no wires, the synthesised netlist already missed by 
 
 ## Fix
 The counter is synthesised as its own module (SYNTH_KEEP_MODULES = band_search_counter), the pins sit on the top and bottom edges only, and the repair runs with a setup margin of 0.15 ns. The routed block had 0.0525 ns of setup slack at slow and 0.1177 ns of hold slack at fast, with a 5% derate, and no routing violation (flow bench, sign-off run). With the forced-band inputs, whose logic does not touch the counter, placement moved and the fall counter's setup slack at slow fell to 0.001 ns at a density of 0.6 (-0.027 ns at 0.55, -0.002 ns at 0.7). The density is now 0.65, which gives 0.0343 ns of setup slack at slow and 0.1161 ns of hold slack at fast (flow bench). The margin at slow is thin, so any change to the logic must be rerun through the flow bench.
+
+The threshold of 41 edges moved placement again, and the rise counter missed setup at slow by 0.0039 ns. Each counter now registers the carry into its upper three bits one count ahead, so the longest fdiv path is the window enable through one three-bit half. The setup slack at slow is 0.060 ns at a density of 0.65, and 0.055 and 0.068 ns at 0.6 and 0.7 (flow bench runs), with the window enable's fanout now on the worst path.
