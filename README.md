@@ -1,6 +1,6 @@
 # Susquad
 
-Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv devices for a 1.08 to 1.32 V supply and 0 to 105 C. Its oscillator is a sub-feedback quadrature ring: four current-starved inverters form the main loop, and each node is also driven by an inverter from the opposite-phase node, which breaks the even ring's latch and shortens the stage delay. A V-to-I sets the ring's rail current from vctrl, a 4-bit cap_cmim bank on every node selects the band, and a successive-approximation search in SystemVerilog picks the band at start-up with vctrl held at 0.7 V. Four AC-coupled buffers restore full swing, and a TSPC prescaler divides clk0 by 4 for the search counter and the later PLL divider. When en rises, each output is held until its buffer's own first stage has run a cycle and is then released at its own edge, so the start, like the stop, leaves no short pulse. With en low the outputs stop at their own falling edges, the band holds until they have stopped, and the IP then sleeps on leakage alone. band_force pins the band to band_in in place of the search.
+Susquad is a 2.0 GHz four-phase clock source for IHP SG13G2, built on sg13_lv devices for a 1.08 to 1.32 V supply and 0 to 105 C. Its oscillator is a sub-feedback quadrature ring: four current-starved inverters form the main loop, and each node is also driven by an inverter from the opposite-phase node, which breaks the even ring's latch and shortens the stage delay. A V-to-I sets the ring's rail current from vctrl, a 4-bit cap_cmim bank on every node selects the band, and a successive-approximation search in SystemVerilog picks the band at start-up with vctrl held at 0.7 V. Four AC-coupled buffers restore full swing, and a TSPC prescaler divides clk0 by 4 for the search counter and the later PLL divider. When en rises, each output is held until its buffer's own first stage has run a cycle and is then released at its own edge, so a start from en's rise with vdd within its range, like the stop, leaves no short pulse. en should be held low until vdd is within its range (see Start in the datasheet). With en low the outputs stop at their own falling edges, the band holds until they have stopped, and the IP then sleeps on leakage alone. band_force pins the band to band_in in place of the search.
 
 ```
    ibias 20 uA   vctrl                      en
@@ -75,7 +75,7 @@ sq_core is drawn (layout/sq_core.py) and every bench simulates its extracted net
 | Frequency change on the chosen band at vctrl 0.7 V from 50 mV below to 50 mV above the supply, for 1 V and in percent of the frequency at the supply | at most 10 %/V (stretch) | 18.4584 | 81.4758 | 8.7677 | pushing bench, extracted |
 | The ring devices' part of the phase noise at 4 MHz less the V-to-I's part | at least 0 dB (stretch) | -11.71 | -10.3 | -9.75 | pnoise bench, estimate on extracted |
 
-The search chose band 8 at typical and 1 at slow in the system bench; its run at fast passed the bench's 40-minute limit on a loaded machine and gave no figure (see the note on sign-off time). The last twenty-six rows are the project's own: the power-down state, the stop and the restart, the stop in ring periods and at the lowest running frequency, the start from cold, from the latch and with vdd ramping under en, kick's margin on a running ring, the stop with band_search driving the band (see Modes in the datasheet), the mean frequency of the mismatch samples, which run at the typical trim's band and vctrl (see Matching in the datasheet), and two stretch rows, the supply pushing and the V-to-I's part of the phase noise against the ring devices' part (see Supply pushing in the datasheet). The worst mismatch sample is 5.06 degrees, inside the row's 6 degrees and over the design's own budget of 4.5 degrees. The phase-noise figure is an estimate from .noise densities through the impulse sensitivity function.
+The supply rows cover the analog blocks alone: band_search's current is not included, and its counters stay clocked by fdiv after done. The tuned bench's row reads the current from vdd without the 20 uA of ibias, and the supply bench's row includes it. The phase-order rows cover one start from cold and one from the latch on nominal devices, the restart from sleep with en falling at a single phase of clk0 and the rearm before sleep, and at slow clk0 can start one period late outside these cases (see Start in the datasheet). The search chose band 8 at typical and 1 at slow in the system bench; its run at fast passed the bench's 40-minute limit on a loaded machine and gave no figure (see the note on sign-off time). The last twenty-six rows are the project's own: the power-down state, the stop and the restart, the stop in ring periods and at the lowest running frequency, the start from cold, from the latch and with vdd ramping under en, kick's margin on a running ring, the stop with band_search driving the band (see Modes in the datasheet), the mean frequency of the mismatch samples, which run at the typical trim's band and vctrl (see Matching in the datasheet), and two stretch rows, the supply pushing and the V-to-I's part of the phase noise against the ring devices' part (see Supply pushing in the datasheet). The worst mismatch sample is 5.06 degrees, inside the row's 6 degrees and over the design's own budget of 4.5 degrees. The phase-noise figure is an estimate from .noise densities through the impulse sensitivity function.
 
 The core alone has its own configuration, signoff/core.toml, which passes the kit's DRC, LVS against spice/sq_core.spice, and its phase row: 0.0221, 0.0095 and 0.0279 degrees of adjacent-phase error at the ring nodes at typical, slow and fast, against 3 degrees. The project's own script also measures LU.b and the wide-line spacing rules on the core's GDS (`make rules`). The six planted faults of tests/faults are: feedback wired to the adjacent node (startup row), a band group of half its units (model agreement row), a cut via in the core (LVS of the core configuration), a flipped count comparison (logic bench), a buffer's self-bias switch driven by sleep instead of its complement (power-down current row) and the release stack of a buffer's last hold latch clocked by mid instead of midb (start pulse row).
 

@@ -31,7 +31,7 @@ The band search, band_search (rtl/band_search.sv), is synthesised logic on the k
 
 ## Operation
 
-When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole and the first rises come in phase order (see Modes and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.05 ns at every corner (2.69 ns at typical, startup bench, sign-off run). vcas starts from vss, with both cascodes fully on, and reaches its bias of 0.51 V from below in about 10 ns. Meanwhile the frequency changes by less than 1% from 4 ns on (typical, band 8, vctrl 0.7 V, extracted core, a trial run outside CI).
+When en rises, sleep falls at once, the mirror gate leaves vdd and vring comes up. While kick is high, a device in the V-to-I pulls the input branches down so that the mirror gate reaches its threshold quickly, every output is held low, and a long, weak transmission gate across each buffer's rppd holds its bias near the first stage's trip point. kick also holds p0 low until vring has come up, which breaks the symmetry between opposite nodes and starts the quadrature mode from any state, the forced latch included. Once kick falls, each buffer runs its own start sequence, clocked by its first stage: the bypass opens at the first edge of the first stage after kick falls, and the output is released at the start of the next low half, so its first pulse is whole. The first rises come in phase order in the cases that the start rows run, and at slow clk0 can start one period late (see Start and the note on short pulses at the start). All four outputs reach 90% of their swing within 4.66 ns of en's rise with vdd within its range, at every corner (3.16 ns at typical, startup bench, sign-off run). With en tied high the start counts from vdd's ramp, and at slow it takes longer than 5 ns from vdd reaching its final value (see Start). vcas starts from vss, with both cascodes fully on, and reaches its bias of 0.51 V from below in about 10 ns. Meanwhile the frequency changes by less than 1% from 4 ns on (typical, band 8, vctrl 0.7 V, extracted core, a trial run outside CI).
 
 rst_n and en are released through a two-flop synchroniser on clk_ref, so the order in which they rise does not matter and every enable starts a fresh search on a running ring. The search starts on band 1000. Each bit applies its trial band at a clk_ref edge and opens a window of four reference periods at the same edge. Both edges of fdiv are counted in the window, each through its own two-flop synchroniser of the window (40 edges at 2.0 GHz, a step of 2.5%), and the trial bit is kept if the count is 41 or more. The count is read one reference period after the window closes, so a bit takes 5 reference periods.
 
@@ -98,19 +98,19 @@ Restart and stop at typical (powerdown bench, copy 2, and stop_band bench, sign-
 
 ### Start
 
-From en's rise on, from cold, from the latched state, from power-down and with vdd ramping under en, no output makes a runt (a swing that crosses 0.3 or 0.7 of vdd and turns back before reaching the other level) or a pulse shorter than 40% of the settled period, and the first rises come in phase order. Each output is held while kick is high and released through its own two hold flip-flops, clocked by its first stage, at the start of a low half about two and a half cycles after kick falls. The first cycles still run fast, because the restart boost leaves the mirror gate a little below its operating point and the mirror's input diode restores it over about 2 ns, so the narrowest pulse is one of the first after the release.
+From en's rise with vdd within its range, from cold, from the latched state and from power-down, no output makes a runt (a swing that crosses 0.3 or 0.7 of vdd and turns back before reaching the other level) or a pulse shorter than 40% of the settled period. The first rises come in phase order in the cases that the rows run: one start from cold and one from the latch on nominal devices, and the restart from sleep with en falling at a single phase of clk0, and the rearm after a stop that en ends before sleep. At slow, clk0's buffer can be released one period after its turn, after a restart from sleep (depending on when en fell) and from cold under mismatch. clk0 then starts after the other three phases. Each output is held while kick is high and released through its own two hold flip-flops, clocked by its first stage, at the start of a low half about two and a half cycles after kick falls. The first cycles still run fast, because the restart boost leaves the mirror gate a little below its operating point and the mirror's input diode restores it over about 2 ns, so the narrowest pulse is one of the first after the release.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
 | Narrowest pulse after en rises, from cold and from the latch, share of the settled period | at least 40% | 44.6% | 45.1% | 43.2% | startup bench |
 | Runts after en rises, from cold and from the latch | none | 0 | 0 | 0 | startup bench |
-| First rises in phase order | yes | yes | yes | yes | startup bench |
+| First rises in phase order, from cold and from the latch on nominal devices | yes | yes | yes | yes | startup bench |
 | Narrowest pulse with en tied high while vdd ramps from 0 in 2 ns | at least 40% | 45.6% | 46.9% | 44.7% | startup bench |
 | Runts with en tied high while vdd ramps, against the supply of the moment | none | 0 | 0 | 0 | startup bench |
-| First rises in phase order while vdd ramps | yes | yes | yes | yes | startup bench |
+| First rises in phase order while vdd ramps from 0 in 2 ns | yes | yes | yes | yes | startup bench |
 | vring on band 15 through a vctrl step from 0.9 to 0.5 V, less kick's threshold | at least 0 V | 0.356 V | 0.354 V | 0.381 V | kick bench |
 
-Figures of the sign-off run (band 1000 and vctrl 0.7 V in the startup bench, extracted core). With vdd ramping under en, the levels of a runt are read against the supply of the moment. kick follows vdd up at power-up through a 60 fF capacitor, so the holds are set and fdiv is held low until vring is up, also when en is already high. kick's threshold on vring is 0.422, 0.452 and 0.352 V at typical, slow and fast, and it never rises on a running ring.
+Figures of the sign-off run (band 1000 and vctrl 0.7 V in the startup bench, extracted core). With vdd ramping under en, the levels of a runt are read against the supply of the moment. kick follows vdd up at power-up through a 60 fF capacitor, so with en already high the holds are set and fdiv is held low until vring is up, for the 2 ns ramp that the rows run. A slower ramp no longer lifts kick, and the holds are released while vdd is far below its range: with en tied high and vdd ramping from 0 in 100 ns, every output makes a runt at its release, and the narrowest pulse is well under 40% of the settled period, at typical and at fast. en should therefore be held low until vdd is within 1.08 to 1.32 V. The start time counts from en's rise with vdd within its range. With en tied high, the start at slow takes longer than 5 ns from vdd reaching its final value. kick's threshold on vring is 0.422, 0.452 and 0.352 V at typical, slow and fast, and it never rises on a running ring.
 
 ### Forced band
 
@@ -169,7 +169,7 @@ Every row of the specification, at the three corners of the sign-off run: typica
 | Frequency change on the chosen band at vctrl 0.7 V from 50 mV below to 50 mV above the supply, for 1 V and in percent of the frequency at the supply | at most 10 %/V (stretch) | 18.4584 | 81.4758 | 8.7677 | pushing bench, extracted |
 | The ring devices' part of the phase noise at 4 MHz less the V-to-I's part | at least 0 dB (stretch) | -11.71 | -10.3 | -9.75 | pnoise bench, estimate on extracted |
 
-"Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. The figures come from the clean-clone run of .ci/run described in the README, on a shared machine: "no figure" marks the runs that passed their time limits there, and the three rows at band 15 and vctrl 0.5 V come from their rerun with en 2 ns later outside the clean clone. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise).
+"Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. The figures come from the clean-clone run of .ci/run described in the README, on a shared machine: "no figure" marks the runs that passed their time limits there, and the three rows at band 15 and vctrl 0.5 V come from their rerun with en 2 ns later outside the clean clone. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise). The phase-order rows cover one start from cold and one from the latch on nominal devices, the restart from sleep with en falling at a single phase of clk0 and the rearm before sleep, and at slow clk0 can start one period late outside these cases (see Start). The supply rows cover the analog blocks alone (see Supply current).
 
 ![band curves](img/bands.png)
 
@@ -280,7 +280,7 @@ About half of the pushing at typical comes from the input branches, not the outp
 
 ## Supply current
 
-At 2.0 GHz and typical the IP draws at most 3.948 mA, the 20 uA of ibias included, against the 4.0 mA limit (supply_search row, signoff/schematic.toml, schematic). The figure is the worst over the bands where band_search can end, each trimmed to 2.000 GHz within 0.1%: band 9 at vctrl 0.686 V, the slowest band at or above 2.0 GHz, and band 8 at 0.665 V, which draws 3.829 mA. A slower band needs more ring current for the same frequency, because the current at a given frequency follows the node capacitance, so the search never ending below 2.0 GHz keeps the current within the limit. The supply bench runs each band from the operating point with en high, with fdiv driving two kit flip-flops' clock pins and 5 fF of wire from a supply of their own, and averages the current from vdd over whole clk0 periods from 2 to 6 ns. The figure covers the analog blocks. The supply_current row of the Performance table is the tuned bench's reading on the extracted core, from vdd alone, on the slowest band at or above 2.0 GHz.
+At 2.0 GHz and typical the IP draws at most 3.948 mA, the 20 uA of ibias included, against the 4.0 mA limit (supply_search row, signoff/schematic.toml, schematic). The figure is the worst over the bands where band_search can end, each trimmed to 2.000 GHz within 0.1%: band 9 at vctrl 0.686 V, the slowest band at or above 2.0 GHz, and band 8 at 0.665 V, which draws 3.829 mA. A slower band needs more ring current for the same frequency, because the current at a given frequency follows the node capacitance, so the search never ending below 2.0 GHz keeps the current within the limit. The supply bench runs each band from the operating point with en high, with fdiv driving two kit flip-flops' clock pins and 5 fF of wire from a supply of their own, and averages the current from vdd over whole clk0 periods from 2 to 6 ns. The figure covers the analog blocks. band_search's current is not included, and its two counters stay clocked by fdiv after done (500 MHz with the ring at 2.0 GHz). The supply_current row of the Performance table is the tuned bench's reading on the extracted core, from vdd alone, on the slowest band at or above 2.0 GHz.
 
 | Part | Current | Source |
 |---|---|---|
