@@ -51,8 +51,8 @@ The count registers reach the clk_ref domain without a synchroniser. They stop t
 |---|---|---|
 | Self-checking bench around the real-number model, 275 cases | 0 failures | logic bench (benches/logic/search_tb.sv) |
 | Outputs known from the first clk_ref edge after rst_n falls, 14 cases, fdiv stopped, from the model or free-running, band_force high and low | 0 unknown samples of 1997 | logic bench (benches/logic/reset_tb.sv) |
-| Worst setup slack, slow and fast Liberty, 5% derate | 0.0102 ns | flow bench |
-| Worst hold slack, slow and fast Liberty, 5% derate | 0.1005 ns | flow bench |
+| Worst setup slack, slow and fast Liberty, 5% derate | 0.0603 ns | flow bench |
+| Worst hold slack, slow and fast Liberty, 5% derate | 0.0981 ns | flow bench |
 | Violations after detailed routing | 0 | flow bench |
 
 The search bench sets the model so that each band in turn runs at 2.000, 2.025, 2.050, 2.075 and 2.100 GHz, around the 41 edges of 2.05 GHz, with three sets of band steps (15% to 4.8%, 6.2% to 3.3% and 1.7% to 1.4%). It adds rings too slow on every band (answer band 0) and too fast on every band (band 15), rst_n released before and after en, en dropped during the search and after done (twice with en falling 0.6 ns before and after a clk_ref edge, the shortest and longest hold of the band), and a reset pulse during a bit. The bench's model takes en's fall at the second clk_ref edge after it, as the synchroniser does. The forced-band cases force the band before reset release, during each of the four bits and after done, change band_in twice while forced, release the force to a fresh search that must end on the unforced answer, drop en while forced and raise it again, pulse rst_n while forced, and release the force while en is low. Each case computes its expected answer from the model's own edge times and the count rule, checks band and done at every reference period, checks that done rises once at its stated time, and holds band for 100 periods after done.
@@ -122,26 +122,26 @@ Every row of the specification, at the three corners of the sign-off run: typica
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 489.29 |  |  | system bench, extracted |
-| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 489.3 | 344.4 | no figure | system bench, extracted |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V (typical) | at least 0 MHz | 607.34 |  |  | system bench, extracted |
+| After the search, 2.0 GHz lies between the chosen band's frequencies at vctrl 0.5 and 0.9 V | at least 0 MHz | 607.34 | 467.34 | 539.15 | system bench, extracted |
 | All four phases reach 90% of swing after en, from cold and from the latched state, self-biased buffers included | at most 5 ns | 3.1599 | 4.6568 | 2.3251 | startup bench, extracted |
 | Adjacent-phase error at 2.0 GHz | at most 3 deg | 0.0367 | 0.0201 | 0.0491 | tuned bench, extracted |
 | Adjacent-phase error at 2.0 GHz, worst over the fixed-seed mismatch run | at most 6 deg | 5.057 (worst of 30) |  |  | tuned bench, extracted |
 | Buffered duty cycle of every phase at 2.0 GHz | at least 47 and at most 53 % | 48.545 | 47.884 | 49.025 | tuned bench, extracted |
-| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | no figure |  |  | bands bench, extracted |
-| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | no figure |  |  | bands bench, extracted |
-| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | no figure |  |  | bands bench, extracted |
+| The bands reach 1.8 GHz within vctrl 0.5 to 0.9 V | at most 1.8 GHz | 1.0626 | 0.7693 | 1.4609 | bands bench, extracted |
+| The bands reach 2.2 GHz within vctrl 0.5 to 0.9 V | at least 2.2 GHz | 3.3851 | 2.4664 | 4.0224 | bands bench, extracted |
+| Adjacent bands overlap by a share of the band step at vctrl 0.7 V | at least 30 % | 1121.67 | 885.87 | 1094.2 | bands bench, extracted |
 | Supply current at 2.0 GHz | at most 4 mA | 3.9706 |  |  | tuned bench, extracted |
-| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 0.474 | 0.342 | 0.0 | model bench, model against extracted |
+| Model against transistors at vctrl 0.7 V on the bands the search can choose | at most 3 % | 1.011 | 0.342 | 0.45 | model bench, model against extracted |
 | Phase margin of the output buffer's self-bias loop | at least 45 deg | 69.2639 | 65.4375 | 72.9444 | buffer_loop bench, schematic buffer |
 | Failures in the self-checking bench around the model | at most 0 | 0.0 |  |  | logic bench, model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0.0 |  |  | logic bench, model in Icarus |
-| Worst setup slack of the routed logic | at least 0 ns | 0.0102 |  |  | flow bench, routed logic |
-| Worst hold slack of the routed logic | at least 0 ns | 0.1005 |  |  | flow bench, routed logic |
+| Worst setup slack of the routed logic | at least 0 ns | 0.0603 |  |  | flow bench, routed logic |
+| Worst hold slack of the routed logic | at least 0 ns | 0.0981 |  |  | flow bench, routed logic |
 | Violations left after detailed routing | at most 0 | 0.0 |  |  | flow bench, routed logic |
 | Phase noise at 4 MHz offset from 2.0 GHz, an estimate from .noise densities through the impulse sensitivity function | at most -95 dBc/Hz (stretch) | -97.85 | -98.73 | -98.47 | pnoise bench, estimate on extracted |
-| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | no figure |  |  | bands bench, extracted |
-| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | no figure |  |  | bands bench, extracted |
+| Smallest tuning gain at 0.7 V over the corners | at least 0 MHz/V (stretch) | 3061.7 | 2605.6 | 2720.5 | bands bench, extracted |
+| Largest tuning gain at 0.7 V over the corners | at most 100000 MHz/V (stretch) | 3061.7 | 2605.6 | 2720.5 | bands bench, extracted |
 | rst_n released 300 ns before en: the search still ends on band 5, the slowest at or above 2.0 GHz of the behavioural ring | at least 5 and at most 5 | 5.0 |  |  | search_order bench, behavioural ring |
 | Current from vdd with en low, ibias driven and vctrl at 0.9 V (typical) | at most 1 uA | 0.0328845 |  |  | poweroff bench, extracted |
 | Current from vdd with en low, ibias driven and vctrl at 0.9 V | at most 10 uA | 0.0328845 | 0.00330975 | 2.59531 | poweroff bench, extracted |
@@ -149,9 +149,9 @@ Every row of the specification, at the three corners of the sign-off run: typica
 | Narrowest output pulse after en falls, at four phases of en, in percent of the output's running period | at least 40 % | 48.14 | 47.87 | 48.3 | powerdown bench, extracted |
 | Every output within 0.1 V of vss after en falls, at four phases of en | at most 5 ns | 2.8243 | 3.9019 | 1.8604 | powerdown bench, extracted |
 | Every output within 0.1 V of vss after en falls, at four phases of en, in periods of clk0 before the stop | at most 8 periods | 7.03 | 6.84 | 5.66 | powerdown bench, extracted |
-| Narrowest output pulse after en falls on band 15 at vctrl 0.5 V, at four phases of en, in percent of the running period | at least 40 % |  | 48.48 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
-| Every output within 0.1 V of vss after en falls on band 15 at vctrl 0.5 V, in periods of clk0 before the stop | at most 8 periods |  | 6.18 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
-| Time from the last output within 0.1 V of vss to sleep, on band 15 at vctrl 0.5 V, at four phases of en | at least 0 ns |  | 4.294 |  | powerdown bench, extracted, rerun with en 2 ns later outside the clean clone |
+| Narrowest output pulse after en falls on band 15 at vctrl 0.5 V, at four phases of en, in percent of the running period | at least 40 % |  | 48.48 |  | powerdown bench, extracted |
+| Every output within 0.1 V of vss after en falls on band 15 at vctrl 0.5 V, in periods of clk0 before the stop | at most 8 periods |  | 6.18 |  | powerdown bench, extracted |
+| Time from the last output within 0.1 V of vss to sleep, on band 15 at vctrl 0.5 V, at four phases of en | at least 0 ns |  | 4.2939 |  | powerdown bench, extracted |
 | All four phases reach 90% of swing after en rises from the operating point with en low | at most 5 ns | 2.621 | 4.2797 | 1.9681 | powerdown bench, extracted |
 | Narrowest output pulse after en rises, from the operating point with en low and again after a stop before sleep, in percent of the running period | at least 40 % | 45.51 | 42.52 | 45.2 | powerdown bench, extracted |
 | Swings that cross 0.3 or 0.7 of vdd and turn back, on clk0 to clk270 and fdiv after en rises, from power-down and after a stop before sleep | at most 0 | 0.0 | 0.0 | 0.0 | powerdown bench, extracted |
@@ -168,8 +168,9 @@ Every row of the specification, at the three corners of the sign-off run: typica
 | Mean frequency of the mismatch samples at the typical trim's band and vctrl | at least 1.98 and at most 2.02 GHz | 2.010 (mean of 30) |  |  | tuned bench, extracted |
 | Frequency change on the chosen band at vctrl 0.7 V from 50 mV below to 50 mV above the supply, for 1 V and in percent of the frequency at the supply | at most 10 %/V (stretch) | 18.4584 | 81.4758 | 8.7677 | pushing bench, extracted |
 | The ring devices' part of the phase noise at 4 MHz less the V-to-I's part | at least 0 dB (stretch) | -11.71 | -10.3 | -9.75 | pnoise bench, estimate on extracted |
+| Supply current at 2.0 GHz with the 20 uA of ibias, worst over the bands that band_search can end on, on the schematic | at most 4 mA | 3.9483 |  |  | supply bench, schematic |
 
-"Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. The figures come from the clean-clone run of .ci/run described in the README, on a shared machine: "no figure" marks the runs that passed their time limits there, and the three rows at band 15 and vctrl 0.5 V come from their rerun with en 2 ns later outside the clean clone. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise). The phase-order rows cover one start from cold and one from the latch on nominal devices, the restart from sleep with en falling at a single phase of clk0 and the rearm before sleep, and at slow clk0 can start one period late outside these cases (see Start). The supply rows cover the analog blocks alone (see Supply current).
+"Extracted" rows hold the drawn core's extracted netlist with the other blocks as schematics. The figures come from the clean-clone run of .ci/run described in the README, and the last row from signoff/schematic.toml in the same run, on the schematic. Figures of the rows at typical alone are left empty at the other corners, and the mismatch row runs at typical. The logic and flow rows have no analog corner (the flow times its own slow and fast Liberty). The phase-noise row is a stretch row and an estimate (see Phase noise). The phase-order rows cover one start from cold and one from the latch on nominal devices, the restart from sleep with en falling at a single phase of clk0 and the rearm before sleep, and at slow clk0 can start one period late outside these cases (see Start). The supply rows cover the analog blocks alone (see Supply current).
 
 ![band curves](img/bands.png)
 
@@ -183,19 +184,19 @@ Start-up at typical from the forced latch and from cold (startup bench, sign-off
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at band 8 and 0.7 V | 1.961 GHz | 1.488 GHz | 2.444 GHz | bands bench |
+| Frequency at band 8 and 0.7 V | 1.960 GHz | 1.487 GHz | 2.444 GHz | bands bench |
 | Band ratio f(band 0) / f(band 15) at 0.7 V | 1.69 | 1.77 | 1.60 | bands bench |
-| Band chosen by the search | 7 | 1 | 15 | system bench |
-| f(0.7 V) / f(0.5 V) on the chosen band | 1.50 | 1.54 | 1.39 | system bench |
-| f(0.9 V) / f(0.7 V) on the chosen band | 1.27 | 1.18 | 1.26 | system bench |
-| Highest frequency during the search | 2.24 GHz (band 4) | 2.00 GHz (band 1) | 2.44 GHz (band 8) | bands bench at 0.7 V, the search's trial bands |
-| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 3.06 GHz/V | 2.62 GHz/V | 2.72 GHz/V | bands bench |
+| Band chosen by the search | 6 | 0 | 15 | system bench |
+| f(0.7 V) / f(0.5 V) on the chosen band | 1.50 | 1.53 | 1.39 | system bench |
+| f(0.9 V) / f(0.7 V) on the chosen band | 1.27 | 1.17 | 1.26 | system bench |
+| Highest frequency during the search | 2.24 GHz (band 4) | 1.995 GHz (band 1) | 2.44 GHz (band 8) | bands bench at 0.7 V, the search's trial bands |
+| Tuning gain at 0.7 V on the band nearest 2.0 GHz | 3.06 GHz/V | 2.61 GHz/V | 2.72 GHz/V | bands bench |
 | vring at vctrl 0.9 V on the chosen band | 0.972 V | 0.956 V | 0.933 V | system bench |
 | done after en (rst_n released at 25 ns) | 250.1 ns | 250.1 ns | 250.1 ns | system bench |
 
 Every figure in the table comes from the sign-off run on the extracted core. The highest frequency during the search is the fastest of the four trial bands on the band table at 0.7 V.
 
-The bank and the ring were sized so that band 0 at slow keeps a margin above the range_high limit once drawn. The power-down circuits in the buffers added load and took band 0 at slow from 2.59 to 2.49 GHz at vctrl 0.9 V, and the V-to-I's wider cascode bias to 2.47 GHz, a margin of 12% over 2.2 GHz (bands bench, sign-off runs before and after). The ring devices are 4/3 of the first cut's and the band switches half as wide (0.6u a unit). The V-to-I's mirror runs at a ratio of 6.6 with its pair at 0.2u (140u to 925u), which keeps the output device's W/L of the earlier 600u at 0.13u and halves the input side's share of the rail noise (see the note on V-to-I noise). At slow the rail sits near 0.96 V at vctrl 0.9 V, which leaves the cascoded mirror about 0.12 V against the 0.25 V that it needs to stay saturated, so the rail current there follows the output pair's W/L and the upper tuning ratio is compressed. With the cascode bias raised for a stiffer V-to-I, the ratio at slow fell from 1.21 to 1.18, under the plan's 1.2, and the search at slow now ends on band 1, where 2.0 GHz is still captured with 352 MHz to spare.
+The bank and the ring were sized so that band 0 at slow keeps a margin above the range_high limit once drawn. The power-down circuits in the buffers added load and took band 0 at slow from 2.59 to 2.49 GHz at vctrl 0.9 V, and the V-to-I's wider cascode bias to 2.47 GHz, a margin of 12% over 2.2 GHz (bands bench, sign-off runs before and after). The ring devices are 4/3 of the first cut's and the band switches half as wide (0.6u a unit). The V-to-I's mirror runs at a ratio of 6.6 with its pair at 0.2u (140u to 925u), which keeps the output device's W/L of the earlier 600u at 0.13u and halves the input side's share of the rail noise (see the note on V-to-I noise). At slow the rail sits near 0.96 V at vctrl 0.9 V, which leaves the cascoded mirror about 0.12 V against the 0.25 V that it needs to stay saturated, so the rail current there follows the output pair's W/L and the upper tuning ratio is compressed. With the cascode bias raised for a stiffer V-to-I, the ratio at slow fell from 1.21 to 1.17, under the plan's 1.2, and the search at slow ends on band 0, where 2.0 GHz is still captured with 467 MHz to spare.
 
 The frequency spread at a fixed band is wider than the band ratio at each corner, so the search ends at or next to the first band at slow and on the last band at fast. Both still capture 2.0 GHz with margin, because the chosen band's tuning range covers the rest. The prescaler, driven through a buffer, divides correctly at 3.0 GHz at slow and at 6.5 GHz at fast (prescaler_div block deck with fhigh set), well above the highest search frequency of each corner.
 
@@ -209,28 +210,27 @@ b is the band code weighted 1, 2, 4 and 8. The swing factor k grows slowly with 
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| I07 (uA) | 2180 | 1672 | 2641 |
-| S (uA/V) | 4515 | 2831 | 5190 |
-| Q (uA/V2) | -193.4 | -3846 | 1874 |
-| K (V) | 4.322 | 4.725 | 3.796 |
-| a | 0.2727 | 0.2423 | 0.3157 |
-| C0 (fF) | 188.3 | 167.4 | 217.2 |
+| I07 (uA) | 2180 | 1673 | 2640 |
+| S (uA/V) | 4515 | 2824 | 5189 |
+| Q (uA/V2) | -197.7 | -3896 | 1872 |
+| K (V) | 4.315 | 4.717 | 3.799 |
+| a | 0.2738 | 0.2431 | 0.3163 |
+| C0 (fF) | 188.9 | 168.4 | 217.1 |
 | Cu (fF) | 8.64 | 8.64 | 8.64 |
 
 Fitted parameters at each corner (model bench, sign-off run, extracted). S and Q describe the V-to-I's transfer as the ring loads it, and a comes from the 0.5 and 0.9 V levels of both fitted bands.
 
 | Corner | Band chosen (transistors) | Band chosen (model with band_search) | Band | Transistors (GHz) | Model (GHz) | Error |
 |---|---|---|---|---|---|---|
-| typ | 7 | 7 | 6 | 2.0777 | 2.1004 | +1.09% |
-| typ | 7 | 7 | 7 | 2.0182 | 2.0275 | +0.46% |
-| typ | 7 | 7 | 8 | 1.9491 | 1.9594 | +0.53% |
-| slow | 1 | 1 | 0 | 2.1135 | 2.1135 | +0.00% |
-| slow | 1 | 1 | 1 | 2.0030 | 2.0098 | +0.34% |
-| slow | 1 | 1 | 2 | 1.9016 | 1.9158 | +0.75% |
-| fast | 15 | 15 | 14 | 2.0481 | 2.0570 | +0.44% |
-| fast | 15 | 15 | 15 | 2.0057 | 2.0057 | +0.00% |
+| typ | 7 | 7 | 6 | 2.0775 | 2.0985 | +1.01% |
+| typ | 7 | 7 | 7 | 2.0184 | 2.0258 | +0.37% |
+| typ | 7 | 7 | 8 | 1.9487 | 1.9580 | +0.47% |
+| slow | 0 | 0 | 0 | 2.1062 | 2.1062 | +0.00% |
+| slow | 0 | 0 | 1 | 1.9966 | 2.0034 | +0.34% |
+| fast | 15 | 15 | 14 | 2.0469 | 2.0561 | +0.45% |
+| fast | 15 | 15 | 15 | 2.0049 | 2.0049 | +0.00% |
 
-Agreement at vctrl 0.7 V on the band that the transistors choose and its neighbours (model bench, sign-off run, extracted), against the 3% limit. The fitted bands agree by construction. At 0.5 and 0.9 V on the fitted bands the model reads 0.3% to 1.5% high at typical. At every corner the model with band_search in Icarus, the model bench's transistor rule and the system bench's search choose the same band.
+Agreement at vctrl 0.7 V on the band that the transistors choose and its neighbours (model bench, sign-off run, extracted), against the 3% limit. The fitted bands agree by construction. At 0.5 and 0.9 V on the fitted bands the model reads 0.3% to 1.5% high at typical. At every corner the model with band_search in Icarus and the model bench's ideal rule choose the same band. The system bench's search chose the same band at slow and fast, and band 6 at typical, because band 7 runs within one count step above 2.0 GHz and read under 41 edges in its window there.
 
 ![model against transistors](img/model.png)
 

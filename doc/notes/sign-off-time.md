@@ -173,3 +173,24 @@ Wall time of each bench's run folders in the clean-clone run of .ci/run of this 
 The bands bench's folders now hold three ngspice runs each, so their wall time is that of the longest level, and the model bench's three runs likewise. signoff starts as many runs as the machine has cores and does not see the runs inside a command bench, so with bands and model running, the machine held 12 to 16 ngspice processes on 8 cores for much of the run, and every bench's wall time grew with the load.
 
 The clean-clone run of .ci/run took 4306 s under that load, against the specification's 30-minute aim, and two benches passed their limits and were stopped, which failed their rows: the system bench at fast (40 minutes) and the bands bench (15 minutes). The limits are now 60 and 30 minutes. With the flip-flop's devices in every run and the new powerdown runs, the rows cost more than the 30-minute aim on 8 cores even on an idle machine, which stands in signoff/pending.
+
+## With the supply bench
+
+signoff/schematic.toml adds one run folder, the supply bench at typical on the schematic: nine transients of 6 ns from the operating point, 311 s, beside the other configurations. The clean-clone run of .ci/run of this revision took 2688 s with the machine otherwise idle, of which the rows of signoff/susquad.toml took 2202 s and its planted faults 475 s. Wall time of each bench's run folders in that run, added over the corners:
+
+| Bench | Minutes | Longest run (s) |
+|---|---|---|
+| system | 79.1 | 1703 (fast) |
+| tuned | 45.6 | 383 (typical) |
+| powerdown, signoff/susquad.toml | 32.3 | 604 (slow, band 15 at vctrl 0.5 V) |
+| bands | 31.5 | 681 (fast) |
+| pnoise | 20.0 | 419 (fast) |
+| model | 16.0 | 383 (typical) |
+| pushing | 15.6 | 335 (typical) |
+| startup | 11.5 | 253 (fast) |
+| stop_band | 6.7 | 139 (fast) |
+| kick | 4.7 | 100 (fast) |
+| flow, logic, poweroff, buffer_loop, search_order | 3.4 | 132 (flow) |
+| all | 266.4 | |
+
+The system bench at fast is the longest run and sets the time of signoff/susquad.toml's rows.
