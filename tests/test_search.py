@@ -89,7 +89,7 @@ def test_one_count_higher_threshold_ends_on_the_band_or_the_next_faster():
     assert ends == [8, 9]
 
 
-def test_band_clear_of_both_thresholds_is_the_only_end():
+def test_ends_follow_the_threshold():
     # band 9 at 2.01 GHz reads 40 or 41, band 10 at 1.94 GHz 38 or 39 and band 8 at 2.082 GHz 41 or 42
     assert search_ends(lambda band: steps_table(2.01)[band], 40, 4)[0] == [9]
     assert search_ends(lambda band: steps_table(2.01)[band], 41, 4)[0] == [8, 9]

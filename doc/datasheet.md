@@ -314,7 +314,7 @@ The figures are sums of Magic's extracted capacitances for each node (`signoff e
 
 ## Crossings
 
-The stop and the start are rows at two crossings of the corners in the sign-off run, in a configuration of their own (signoff/crossings.toml): ff, 1.08 V, 105 C with bcs passives at vctrl 0.5 and 0.9 V, and ss, 1.08 V, 0 C with bcs passives at vctrl 0.9 V, both on band 8, where the stop missed before the second hold flip-flop. Their figures are in the table of the Modes section. They stand apart from signoff/susquad.toml, whose locked rows would otherwise all run at the crossings too. The powerdown bench was also swept over the seven corners and crossings with `make stop-sweep` (see Modes and the note on the stop at a corner crossing). `make crossings` was not rerun whole on this revision, so the tables below describe earlier ones.
+The stop and the start are rows at two crossings of the corners in the sign-off run, in a configuration of their own (signoff/crossings.toml): ff, 1.08 V, 105 C with bcs passives at vctrl 0.5 and 0.9 V, and ss, 1.08 V, 0 C with bcs passives at vctrl 0.9 V, both on band 8, where the stop missed before the second hold flip-flop. Their figures are in the table of the Modes section. They stand apart from signoff/susquad.toml, whose locked rows would otherwise all run at the crossings too. The powerdown bench was also swept over the seven corners and crossings with `make stop-sweep` (see Modes and the note on the stop at a corner crossing). `make crossings` was not rerun whole on this revision, so the tables below describe earlier ones. With the 41-edge search, the system bench alone was run once at the four crossings, outside CI (`signoff sim benches/crossings.toml system --corner slow_hot,fast_low,slow_bcs,fast_wcs --samples 0`, extracted core): the search ended on bands 0, 13, 1 and 10 at ss, 1.08 V, 105 C, wcs, at ff, 1.08 V, 105 C, bcs, at ss, 1.08 V, 0 C, bcs and at ff, 1.32 V, 105 C, wcs, and 2.0 GHz was captured with 441, 380, 437 and 511 MHz to spare.
 
 The corners were also crossed once, outside CI, with `make crossings` (benches/crossings.toml, the startup, system, bands, tuned and buffer_loop benches without mismatch samples, extracted core), after the change to the V-to-I's mirror and before the power-down circuits were added. That run was not repeated on the present revision, so the table below describes the earlier one. Every row with all corners in its scope is met at every crossing. The supply current row is set at typical alone, so its miss at fast with wcs passives (4.47 mA against 4.0 mA), which fails `make crossings`, is outside the row and is given for reference.
 

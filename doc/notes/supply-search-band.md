@@ -11,4 +11,4 @@ band_search keeps a bit from 41 edges. A band below 2.0 GHz now never reads 41, 
 
 The first flow run with the new threshold missed setup at the slow Liberty by 0.0039 ns on a counter path in the fdiv domain, which the comparison does not touch, as the placement moved. The counter now registers the carry into its upper three bits one count ahead, so no fdiv path runs through all six bits. The setup slack at slow is then 0.055, 0.060 and 0.068 ns at placement densities of 0.6, 0.65 and 0.7 (flow bench runs), where it was -0.027 to 0.034 ns before.
 
-The supply bench (signoff/schematic.toml) reads the threshold from the search's source, follows the search through each decision that the count's phase leaves open, trims every band where it can end and reports the worst current.
+The supply bench (signoff/schematic.toml) reads the threshold from the search's source, follows the search through each decision that the count's phase leaves open, trims every band where it can end and reports the worst current. It runs each band from the operating point with en high. A start from en's edge settles about 0.3% slower on band 10 at 0.7 V (1.9663 against 1.9716 GHz from 18 to 100 ns after en, schematic, typical, a run outside CI), which moves no band across a count threshold.
